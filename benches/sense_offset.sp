@@ -1,5 +1,6 @@
 sense amplifier input offset by bisection on the bitline split
 .include ../build/xschem/sense_amp.spice
+.include ../build/xschem/out_latch.spice
 
 .param dv=0
 .param vcm={vdd-0.1}
@@ -23,8 +24,11 @@ xsae_buffer sae_in 0 0 vdd vdd sae sky130_fd_sc_hd__buf_2
 xiso_buffer iso_in 0 0 vdd vdd iso sky130_fd_sc_hd__buf_2
 
 xdut bl blb iso sae out outb vdd 0 sense_amp
-xload_out out sae 0 0 vdd vdd set_n sky130_fd_sc_hd__nand2_1
-xload_outb outb sae 0 0 vdd vdd reset_n sky130_fd_sc_hd__nand2_1
+xlatch out outb sae q vdd 0 out_latch
+xq_load0 q 0 0 vdd vdd q_load0 sky130_fd_sc_hd__inv_1
+xq_load1 q 0 0 vdd vdd q_load1 sky130_fd_sc_hd__inv_1
+xq_load2 q 0 0 vdd vdd q_load2 sky130_fd_sc_hd__inv_1
+xq_load3 q 0 0 vdd vdd q_load3 sky130_fd_sc_hd__inv_1
 
 .control
 save out outb
