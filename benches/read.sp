@@ -1,0 +1,86 @@
+read access and bitline split of the 16x16 macro
+.include harness.sp
+.param period_ns=10
+.param period={period_ns*1n}
+.param first_rise={period}
+.param edge=200p
+
+* cycles: write 5 with 0000, write 10 with ffff, read 5, read 10, read 5
+* Inputs move at the falling clock edge, halfway between rising edges.
+.param t1={first_rise+0.5*period}
+.param t2={first_rise+1.5*period}
+.param t3={first_rise+2.5*period}
+.param t4={first_rise+3.5*period}
+vclk clk_source 0 pulse(0 {vdd} {first_rise-edge/2} {edge} {edge} {period/2-edge} {period})
+vwe we_source 0 pwl(0 {vdd} {t2} {vdd} {t2+edge} 0)
+va0 a0_source 0 pwl(0 {vdd} {t1} {vdd} {t1+edge} 0 {t2} 0 {t2+edge} {vdd} {t3} {vdd} {t3+edge} 0 {t4} 0 {t4+edge} {vdd})
+va1 a1_source 0 pwl(0 0 {t1} 0 {t1+edge} {vdd} {t2} {vdd} {t2+edge} 0 {t3} 0 {t3+edge} {vdd} {t4} {vdd} {t4+edge} 0)
+va2 a2_source 0 pwl(0 {vdd} {t1} {vdd} {t1+edge} 0 {t2} 0 {t2+edge} {vdd} {t3} {vdd} {t3+edge} 0 {t4} 0 {t4+edge} {vdd})
+va3 a3_source 0 pwl(0 0 {t1} 0 {t1+edge} {vdd} {t2} {vdd} {t2+edge} 0 {t3} 0 {t3+edge} {vdd} {t4} {vdd} {t4+edge} 0)
+vd0 d0_source 0 pwl(0 0 {t1} 0 {t1+edge} {vdd})
+vd1 d1_source 0 pwl(0 0 {t1} 0 {t1+edge} {vdd})
+vd2 d2_source 0 pwl(0 0 {t1} 0 {t1+edge} {vdd})
+vd3 d3_source 0 pwl(0 0 {t1} 0 {t1+edge} {vdd})
+vd4 d4_source 0 pwl(0 0 {t1} 0 {t1+edge} {vdd})
+vd5 d5_source 0 pwl(0 0 {t1} 0 {t1+edge} {vdd})
+vd6 d6_source 0 pwl(0 0 {t1} 0 {t1+edge} {vdd})
+vd7 d7_source 0 pwl(0 0 {t1} 0 {t1+edge} {vdd})
+vd8 d8_source 0 pwl(0 0 {t1} 0 {t1+edge} {vdd})
+vd9 d9_source 0 pwl(0 0 {t1} 0 {t1+edge} {vdd})
+vd10 d10_source 0 pwl(0 0 {t1} 0 {t1+edge} {vdd})
+vd11 d11_source 0 pwl(0 0 {t1} 0 {t1+edge} {vdd})
+vd12 d12_source 0 pwl(0 0 {t1} 0 {t1+edge} {vdd})
+vd13 d13_source 0 pwl(0 0 {t1} 0 {t1+edge} {vdd})
+vd14 d14_source 0 pwl(0 0 {t1} 0 {t1+edge} {vdd})
+vd15 d15_source 0 pwl(0 0 {t1} 0 {t1+edge} {vdd})
+
+xdut clk we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd 0 sram16x16
+
+.csparam period={period}
+.csparam first_rise={first_rise}
+.csparam half={vdd/2}
+
+.control
+set num_threads=1
+save v(clk) v(xdut.sae) v(xdut.phi2) v(xdut.wl5) v(xdut.wl10)
++ v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
++ v(xdut.xcol0.bl) v(xdut.xcol1.bl) v(xdut.xcol2.bl) v(xdut.xcol3.bl) v(xdut.xcol4.bl) v(xdut.xcol5.bl)
++ v(xdut.xcol6.bl) v(xdut.xcol7.bl) v(xdut.xcol8.bl) v(xdut.xcol9.bl) v(xdut.xcol10.bl) v(xdut.xcol11.bl)
++ v(xdut.xcol12.bl) v(xdut.xcol13.bl) v(xdut.xcol14.bl) v(xdut.xcol15.bl)
++ v(xdut.xcol0.blb) v(xdut.xcol1.blb) v(xdut.xcol2.blb) v(xdut.xcol3.blb) v(xdut.xcol4.blb) v(xdut.xcol5.blb)
++ v(xdut.xcol6.blb) v(xdut.xcol7.blb) v(xdut.xcol8.blb) v(xdut.xcol9.blb) v(xdut.xcol10.blb) v(xdut.xcol11.blb)
++ v(xdut.xcol12.blb) v(xdut.xcol13.blb) v(xdut.xcol14.blb) v(xdut.xcol15.blb)
+let stop = first_rise + 5*period
+tran 10p $&stop 0 50p
+
+* access on the reads of ones (cycle 3) and zeros (cycle 4)
+let worst = 0
+foreach cycle 3 4
+  let start = first_rise + $cycle*period - 0.3n
+  foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    meas tran taccess trig v(clk) val=$&half rise=1 td=$&start targ v(q$bit) val=$&half cross=1 td=$&start
+    if taccess > worst
+      let worst = taccess
+    end
+  end
+end
+let access_ns = worst*1e9
+
+* split at sense enable in the three reads
+let least = 10
+foreach cycle 2 3 4
+  let start = first_rise + $cycle*period - 0.3n
+  meas tran tsense when v(xdut.sae)=$&half rise=1 td=$&start
+  foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    meas tran split find v(xdut.xcol{$bit}.bl,xdut.xcol{$bit}.blb) at=$&tsense
+    if abs(split) < least
+      let least = abs(split)
+    end
+  end
+end
+let split_mv = least*1e3
+
+print access_ns split_mv
+.endc
+.end

@@ -1,0 +1,100 @@
+Design review
+=============
+
+The plan was broken by working concrete cases through it before any circuit was drawn. Each finding below changed the plan, and the last column names the run in this project that covers it. Findings marked *to come* are held by parts that are not built yet, and stand on the pending list (``signoff/pending``).
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The predecoder was a bare NAND2 decoder whose selected output is low, while the wordline NAND3 wants active-high inputs. A read of word 5 raised nine wordlines and missed word 5.
+     - high
+     - NAND2 and inverter, active-high outputs, and the active level of every control port is stated.
+     - ``pattern_typical`` row; ``pattern.wordline_overlap_ns``
+   * - 2
+     - An address that met the latch setup at the fall of PHI1 settled in the predecoder after PHI2 had risen at ss, so the previous row opened with the new one.
+     - high
+     - The input latches close one gate after CLK rises, and the CLK-to-PHI2 delay exceeds the latch D-to-Q delay less setup, plus the predecode delay and 0.1 ns.
+     - pattern bench, inputs changed at the setup edge; ``wordline_overlap`` row
+   * - 3
+     - Latches gated by PHI1 alone stayed open 0.5 ns after CLK rose, so inputs launched from a flop on the same edge leaked into the access.
+     - medium
+     - LATCH is CLK low and PHI1 high.
+     - pattern bench, inputs changed at the hold edge
+   * - 4
+     - The access budget used optimistic stage delays. With kit fanout-of-four figures at ss the claimed 2.5 ns became 3.2 to 4.1 ns.
+     - high
+     - Budget rebuilt from kit figures at ss and 1.62 V, 3.4 ns against 4.0 ns.
+     - ``read_access`` row at every corner
+   * - 5
+     - The error budget had no term for the weakest cell's read current, about 30% below nominal for the 4.5 sigma cell of 256.
+     - high
+     - Cell-current term added, random terms in root sum of squares, 200 mV nominal split as the design target.
+     - *to come*: read bench with a mismatch sample on the selected cell
+   * - 6
+     - With the isolation devices on SAE alone, a write held a latch node at mid-rail for the whole access phase, so its output inverter drew crowbar current and ``out`` toggled.
+     - medium
+     - ISO is SAE or WEN, on its own sense-amplifier port.
+     - ``write_power`` row; ``drive_overlap`` row
+   * - 7
+     - Cells powered up by a ramp sit at their trip point and draw crowbar current until written, which swamps power and standby figures.
+     - medium
+     - Power and standby benches measure only after every word has been written and one read.
+     - ``write_power`` and ``standby_leakage`` rows
+   * - 8
+     - The invariant figures had no rows, so an early wordline at fs could never fail CI, and a half-swing threshold reported too much margin.
+     - medium
+     - Invariant rows of the project's own, measured at VDD - 0.6 V on PCHB and 0.45 V on the wordlines, printing 0 where no overlap is found.
+     - ``precharge_before_wordline``, ``wordline_overlap`` and ``drive_overlap`` rows
+   * - 9
+     - A drawn column judged only in a configuration of kind models would never be held to DRC, LVS or extraction.
+     - high
+     - The drawn column gets a configuration of kind analog with one row on the column alone.
+     - *to come* with the layout
+   * - 10
+     - A sigma from 30 samples can read 1.21 times low at 90% confidence, so a measured 15 mV allows 18 mV.
+     - low
+     - 10 mV design target for the offset sigma.
+     - ``sense_offset_sigma`` row, compared with the target in the datasheet (*to come* at every corner)
+   * - 11
+     - The CI run time was not tallied, and whole-macro transients dominate it.
+     - medium
+     - Tally kept in the README, ss pattern run timed first, circuit faults aimed at the read rows.
+     - CI run time in the README
+   * - 12
+     - The leakage budget aimed at the cell's NMOS, while its off pull-up and the periphery leak more.
+     - low
+     - Periphery budget of 0.5 uA, pull-up length as the first lever, wordline-driver PMOS lengthened or stacked.
+     - *to come*: ``standby_leakage`` at ff with the corners
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - A row decoder whose second predecoder sees A[2] on both inputs reaches only eight wordlines. A checkerboard depends only on address parity, so it still reads back with no error, and no two wordlines overlap.
+     - high
+     - The pattern bench counts an error for every access in which the wordline named by the applied address is not the only one that rises.
+     - ``pattern.errors``; planted fault ``half_decoder``
+   * - 14
+     - With a 120 mV split and a 15 mV offset sigma, the systematic terms (30 mV) and six sigma of the random terms (103 mV) leave the split 13 mV short, so sense enable may fire before the split exceeds the offset budget.
+     - medium
+     - The specification's 120 mV row stays, and a row of the project's own holds the split to at least 150 mV at every corner.
+     - ``split_over_offset_budget`` row
