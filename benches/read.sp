@@ -52,7 +52,7 @@ save v(clk) v(xdut.sae) v(xdut.phi2) v(xdut.wl5) v(xdut.wl10)
 + v(xdut.xcol6.blb) v(xdut.xcol7.blb) v(xdut.xcol8.blb) v(xdut.xcol9.blb) v(xdut.xcol10.blb) v(xdut.xcol11.blb)
 + v(xdut.xcol12.blb) v(xdut.xcol13.blb) v(xdut.xcol14.blb) v(xdut.xcol15.blb)
 let stop = first_rise + 5*period
-tran 10p $&stop 0 50p
+tran 50p $&stop 0 100p
 
 * access on the reads of ones (cycle 3) and zeros (cycle 4)
 let worst = 0
@@ -73,7 +73,8 @@ foreach cycle 2 3 4
   let start = first_rise + $cycle*period - 0.3n
   meas tran tsense when v(xdut.sae)=$&half rise=1 td=$&start
   foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    meas tran split find v(xdut.xcol{$bit}.bl,xdut.xcol{$bit}.blb) at=$&tsense
+    let difference = v(xdut.xcol{$bit}.bl) - v(xdut.xcol{$bit}.blb)
+    meas tran split find difference at=$&tsense
     if abs(split) < least
       let least = abs(split)
     end

@@ -5,102 +5,30 @@ V {}
 S {}
 E {}
 T {sense delay chain} -60 -80 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1p W=0.84 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1p W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 20 30 0 0 {name=l2 lab=delay1}
 C {lab_pin.sym} -20 0 0 1 {name=l3 lab=phi2}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-T {long channel sets the sense delay} 60 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 160 0 0 {name=M1n W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {margin over the wordline rise, the bitlines split at about 3 V/ns} 60 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 160 0 0 {name=M1n W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 130 0 0 {name=l5 lab=delay1}
 C {lab_pin.sym} 20 190 0 0 {name=l6 lab=vss}
 C {lab_pin.sym} -20 160 0 1 {name=l7 lab=phi2}
 C {lab_pin.sym} 20 160 0 0 {name=l8 lab=vss}
 T {} 60 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 320 0 0 {name=M2p W=0.84 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 320 0 0 {name=M2p W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 290 0 0 {name=l9 lab=vdd}
-C {lab_pin.sym} 20 350 0 0 {name=l10 lab=delay2}
+C {lab_pin.sym} 20 350 0 0 {name=l10 lab=phi2_delayed}
 C {lab_pin.sym} -20 320 0 1 {name=l11 lab=delay1}
 C {lab_pin.sym} 20 320 0 0 {name=l12 lab=vdd}
 T {} 60 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 480 0 0 {name=M2n W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 450 0 0 {name=l13 lab=delay2}
+C {sky130_fd_pr/nfet_01v8.sym} 0 480 0 0 {name=M2n W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 450 0 0 {name=l13 lab=phi2_delayed}
 C {lab_pin.sym} 20 510 0 0 {name=l14 lab=vss}
 C {lab_pin.sym} -20 480 0 1 {name=l15 lab=delay1}
 C {lab_pin.sym} 20 480 0 0 {name=l16 lab=vss}
 T {} 60 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 640 0 0 {name=M3p W=0.84 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 610 0 0 {name=l17 lab=vdd}
-C {lab_pin.sym} 20 670 0 0 {name=l18 lab=delay3}
-C {lab_pin.sym} -20 640 0 1 {name=l19 lab=delay2}
-C {lab_pin.sym} 20 640 0 0 {name=l20 lab=vdd}
-T {} 60 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=M3n W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 770 0 0 {name=l21 lab=delay3}
-C {lab_pin.sym} 20 830 0 0 {name=l22 lab=vss}
-C {lab_pin.sym} -20 800 0 1 {name=l23 lab=delay2}
-C {lab_pin.sym} 20 800 0 0 {name=l24 lab=vss}
-T {} 60 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 960 0 0 {name=M4p W=0.84 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 930 0 0 {name=l25 lab=vdd}
-C {lab_pin.sym} 20 990 0 0 {name=l26 lab=delay4}
-C {lab_pin.sym} -20 960 0 1 {name=l27 lab=delay3}
-C {lab_pin.sym} 20 960 0 0 {name=l28 lab=vdd}
-T {} 60 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1120 0 0 {name=M4n W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1090 0 0 {name=l29 lab=delay4}
-C {lab_pin.sym} 20 1150 0 0 {name=l30 lab=vss}
-C {lab_pin.sym} -20 1120 0 1 {name=l31 lab=delay3}
-C {lab_pin.sym} 20 1120 0 0 {name=l32 lab=vss}
-T {} 60 1100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1280 0 0 {name=M5p W=0.84 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1250 0 0 {name=l33 lab=vdd}
-C {lab_pin.sym} 20 1310 0 0 {name=l34 lab=delay5}
-C {lab_pin.sym} -20 1280 0 1 {name=l35 lab=delay4}
-C {lab_pin.sym} 20 1280 0 0 {name=l36 lab=vdd}
-T {} 60 1260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1440 0 0 {name=M5n W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1410 0 0 {name=l37 lab=delay5}
-C {lab_pin.sym} 20 1470 0 0 {name=l38 lab=vss}
-C {lab_pin.sym} -20 1440 0 1 {name=l39 lab=delay4}
-C {lab_pin.sym} 20 1440 0 0 {name=l40 lab=vss}
-T {} 60 1420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1600 0 0 {name=M6p W=0.84 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1570 0 0 {name=l41 lab=vdd}
-C {lab_pin.sym} 20 1630 0 0 {name=l42 lab=delay6}
-C {lab_pin.sym} -20 1600 0 1 {name=l43 lab=delay5}
-C {lab_pin.sym} 20 1600 0 0 {name=l44 lab=vdd}
-T {} 60 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1760 0 0 {name=M6n W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1730 0 0 {name=l45 lab=delay6}
-C {lab_pin.sym} 20 1790 0 0 {name=l46 lab=vss}
-C {lab_pin.sym} -20 1760 0 1 {name=l47 lab=delay5}
-C {lab_pin.sym} 20 1760 0 0 {name=l48 lab=vss}
-T {} 60 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1920 0 0 {name=M7p W=0.84 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1890 0 0 {name=l49 lab=vdd}
-C {lab_pin.sym} 20 1950 0 0 {name=l50 lab=delay7}
-C {lab_pin.sym} -20 1920 0 1 {name=l51 lab=delay6}
-C {lab_pin.sym} 20 1920 0 0 {name=l52 lab=vdd}
-T {} 60 1900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2080 0 0 {name=M7n W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 2050 0 0 {name=l53 lab=delay7}
-C {lab_pin.sym} 20 2110 0 0 {name=l54 lab=vss}
-C {lab_pin.sym} -20 2080 0 1 {name=l55 lab=delay6}
-C {lab_pin.sym} 20 2080 0 0 {name=l56 lab=vss}
-T {} 60 2060 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2240 0 0 {name=M8p W=0.84 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 2210 0 0 {name=l57 lab=vdd}
-C {lab_pin.sym} 20 2270 0 0 {name=l58 lab=phi2_delayed}
-C {lab_pin.sym} -20 2240 0 1 {name=l59 lab=delay7}
-C {lab_pin.sym} 20 2240 0 0 {name=l60 lab=vdd}
-T {} 60 2220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2400 0 0 {name=M8n W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 2370 0 0 {name=l61 lab=phi2_delayed}
-C {lab_pin.sym} 20 2430 0 0 {name=l62 lab=vss}
-C {lab_pin.sym} -20 2400 0 1 {name=l63 lab=delay7}
-C {lab_pin.sym} 20 2400 0 0 {name=l64 lab=vss}
-T {} 60 2380 0 0 0.2 0.2 {}
 T {write enable inverse} 240 -80 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=M9p W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 0 {name=l65 lab=vdd}

@@ -1,0 +1,36 @@
+average power alternately writing all zeros and all ones at 100 MHz
+.include harness.sp
+.param period_ns=10
+.param period={period_ns*1n}
+.param first_rise={period}
+.param edge=200p
+.param setup=0.5n
+.param hold=0.3n
+.param driver_delay=0.1n
+
+* every word is written with zeros and word 0 read before the window opens,
+* then words 0-7 are written with ones and with zeros again
+.include power_stimulus.sp
+vclk clk_source 0 pulse(0 {vdd} {first_rise-edge/2} {edge} {edge} {period/2-edge} {period})
+
+xdut clk we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd 0 sram16x16
+
+.csparam period={period}
+.csparam first_rise={first_rise}
+.csparam supply={vdd}
+
+.control
+set num_threads=1
+save v(clk) i(vdd)
+let stop = first_rise + 33*period + 0.5n
+tran 50p $&stop 0 100p
+
+* the window holds the sixteen flipping writes and nothing else
+let from = first_rise + 17*period
+let to = first_rise + 33*period
+meas tran current avg i(vdd) from=$&from to=$&to
+let average_mw = -current*supply*1e3
+print average_mw
+.endc
+.end
