@@ -10,7 +10,7 @@ checkerboard and inverse over all 16 words, from a supply ramp
 .param hold=0.3n
 
 * buf_2 delay into the pin load at tt, so that the pin crosses half swing at the edge
-.param driver_delay=0.1n
+.param driver_delay=0.13n
 
 * cycles 0-15 write the checkerboard to words 0-15, 16-31 read it back,
 * 32-47 write the inverse and 48-63 read it back

@@ -6,7 +6,7 @@ average power alternately writing all zeros and all ones at 100 MHz
 .param edge=200p
 .param setup=0.5n
 .param hold=0.3n
-.param driver_delay=0.1n
+.param driver_delay=0.13n
 
 * every word is written with zeros and word 0 read before the window opens,
 * then words 0-7 are written with ones and with zeros again

@@ -6,7 +6,7 @@ standby current with the clock stopped low
 .param edge=200p
 .param setup=0.5n
 .param hold=0.3n
-.param driver_delay=0.1n
+.param driver_delay=0.13n
 
 * the checkerboard is written to every word and word 0 read, then the clock stops
 .include standby_stimulus.sp

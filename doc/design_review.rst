@@ -92,7 +92,7 @@ Second review
      - A row decoder whose second predecoder sees A[2] on both inputs reaches only eight wordlines. A checkerboard depends only on address parity, so it still reads back with no error, and no two wordlines overlap.
      - high
      - The pattern bench counts an error for every access in which the wordline named by the applied address is not the only one that rises.
-     - ``pattern.errors``; planted fault ``half_decoder``
+     - ``pattern.errors``; planted fault ``half_decoder``, which gave 32 wordline errors and no data error in a pattern run at tt
    * - 14
      - With a 120 mV split and a 15 mV offset sigma, the systematic terms (30 mV) and six sigma of the random terms (103 mV) leave the split 13 mV short, so sense enable may fire before the split exceeds the offset budget.
      - medium
