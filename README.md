@@ -22,7 +22,7 @@ Inputs are latched while CLK is low and must be stable from 0.5 ns before the ri
 
 ## Results
 
-Every figure below comes from the CI run of 2026-12-24 (`.ci/run`, which runs `signoff run`) on commit 0db4acc, and every one is simulated from the schematic netlists with estimated wire loads. No column is drawn yet, so no figure comes from an extracted layout. Corners are tt (1.80 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 105 C), sf (1.62 V, 105 C) and fs (1.98 V, -40 C).
+Every figure below comes from the CI run of 2026-12-24 (`.ci/run`, which runs `signoff run`) on commit e2787f9, and every one is simulated from the schematic netlists with estimated wire loads. No column is drawn yet, so no figure comes from an extracted layout. Corners are tt (1.80 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 105 C), sf (1.62 V, 105 C) and fs (1.98 V, -40 C).
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
@@ -33,9 +33,9 @@ Every figure below comes from the CI run of 2026-12-24 (`.ci/run`, which runs `s
 | Bitline split at sense enable | at least 120 mV | 666 mV | 567 mV (ss) | met |
 | Read SNM, mean minus three sigma, 30 samples | at least 80 mV | 245 mV | 146 mV (sf) | met |
 | Write trip, mean minus three sigma, 30 samples | at least 250 mV | 723 mV | 544 mV (ss) | met |
-| Write power at 100 MHz | at most 0.7 mW | 0.598 mW | tt only | met |
+| Write power at 100 MHz | at most 0.7 mW | 0.596 mW | tt only | met |
 | Standby current, clock stopped (stretch) | at most 2 uA at ff | | 8.00 uA (ff) | missed |
-| Precharge off to first wordline (own row) | at least 0.1 ns | 0.233 ns | 0.163 ns (ff) | met |
+| Precharge off to first wordline (own row) | at least 0.1 ns | 0.236 ns | 0.163 ns (ff) | met |
 | Time with two wordlines high (own row) | 0 | 0 | 0 at every corner | met |
 | Time with WEN and SAE both high (own row) | 0 | 0 | 0 at every corner | met |
 | Split against the offset budget (own row) | at least 150 mV | 666 mV | 567 mV (ss) | met |
@@ -62,17 +62,17 @@ Times are wall-clock minutes of one ngspice run on one thread. A whole-macro run
 
 | Bench | Run | In CI (8 runs at once) | Alone or with 3 others |
 |---|---|---|---|
-| read | tt, 5 cycles | 1.8 | 1.5 |
-| pattern | tt, 64 cycles at 100 MHz | 19 | 15 |
-| pattern | tt, 64 cycles at 200 MHz | 14 | 12 |
-| pattern | ss, 64 cycles at 100 MHz | 20 | 17 |
-| power | tt, 33 cycles | 10 | 8 |
-| standby | ff, 17 cycles and 60 ns stopped | 7 | 5 |
+| read | tt, 5 cycles | 1.6 | 1.5 |
+| pattern | tt, 64 cycles at 100 MHz | 14 | 15 |
+| pattern | tt, 64 cycles at 200 MHz | 11 | 12 |
+| pattern | ss, 64 cycles at 100 MHz | 16 | 17 |
+| power | tt, 33 cycles | 8 | 8 |
+| standby | ff, 17 cycles and 60 ns stopped | 5 | 5 |
 | sense_offset | one sample | 0.1 | |
 | snm | one sample | 0.02 | |
 | write_trip | one sample | 0.01 | |
 
-A whole CI run holds 13 whole-macro transients (6 pattern, 5 read, power and standby), 450 mismatch samples and two planted faults (one pattern run and five read runs). It took 36 minutes on 8 cores in the run of 2026-12-24, against an aim of 30 minutes.
+A whole CI run holds 13 whole-macro transients (6 pattern, 5 read, power and standby), 450 mismatch samples and two planted faults (one pattern run and five read runs). It took 31 minutes on 8 cores in the run of 2026-12-24 on commit e2787f9, against an aim of 30 minutes, and 36 minutes in the run before it.
 
 ## Layout of the repository
 
