@@ -12,9 +12,6 @@ standby current with the clock stopped low
 .include standby_stimulus.sp
 vclk clk_source 0 pulse(0 {vdd} {first_rise-edge/2} {edge} {edge} {period/2-edge} {period} 17)
 
-xdut clk we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
-+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd 0 sram16x16
-
 .csparam period={period}
 .csparam first_rise={first_rise}
 
