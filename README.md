@@ -72,7 +72,7 @@ Times are wall-clock minutes of one ngspice run on one thread. A whole-macro run
 | snm | one sample | 0.02 | |
 | write_trip | one sample | 0.01 | |
 
-A whole CI run holds 13 whole-macro transients (6 pattern, 5 read, power and standby), 450 mismatch samples and two planted faults (one pattern run and five read runs). It took 31 minutes on 8 cores in the run of 2026-12-24 on commit e2787f9, against an aim of 30 minutes, and 36 minutes in the run before it.
+A whole CI run holds 13 whole-macro transients (6 pattern, 5 read, power and standby), 450 mismatch samples and two planted faults (one pattern run and five read runs). It took 31 minutes on 8 cores in the run of 2026-12-24 on commit e2787f9 and 33 minutes in the run of 2026-12-25 on commit b9bbb8b, against an aim of 30 minutes.
 
 ## Layout of the repository
 
