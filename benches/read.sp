@@ -40,7 +40,9 @@ vd15 d15_source 0 pwl(0 0 {t1} 0 {t1+edge} {vdd})
 
 .control
 set num_threads=1
-save v(clk) v(xdut.sae) v(xdut.phi2) v(xdut.wl5) v(xdut.wl10)
+save v(clk) v(xdut.sae) v(xdut.phi2)
++ v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7)
++ v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 + v(xdut.xcol0.bl) v(xdut.xcol1.bl) v(xdut.xcol2.bl) v(xdut.xcol3.bl) v(xdut.xcol4.bl) v(xdut.xcol5.bl)
 + v(xdut.xcol6.bl) v(xdut.xcol7.bl) v(xdut.xcol8.bl) v(xdut.xcol9.bl) v(xdut.xcol10.bl) v(xdut.xcol11.bl)
@@ -48,15 +50,65 @@ save v(clk) v(xdut.sae) v(xdut.phi2) v(xdut.wl5) v(xdut.wl10)
 + v(xdut.xcol0.blb) v(xdut.xcol1.blb) v(xdut.xcol2.blb) v(xdut.xcol3.blb) v(xdut.xcol4.blb) v(xdut.xcol5.blb)
 + v(xdut.xcol6.blb) v(xdut.xcol7.blb) v(xdut.xcol8.blb) v(xdut.xcol9.blb) v(xdut.xcol10.blb) v(xdut.xcol11.blb)
 + v(xdut.xcol12.blb) v(xdut.xcol13.blb) v(xdut.xcol14.blb) v(xdut.xcol15.blb)
-let stop = first_rise + 5*period
+let stop = first_rise + 5*period + 0.2n
 tran 50p $&stop 0 100p
 
-* access on the reads of ones (cycle 3) and zeros (cycle 4)
+* address and expected word of each cycle
+compose address values 5 10 5 10 5
+compose expected values 0 1 0 1 0
+
+* wordlines: the addressed one rises and no other
+let wordline_errors = 0
+foreach cycle 0 1 2 3 4
+  let start = first_rise + $cycle*period - 0.3n
+  let finish = first_rise + ($cycle + 1)*period - 0.3n
+  let word = address[$cycle]
+  let wrong = 0
+  foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    meas tran peak max v(xdut.wl{$row}) from=$&start to=$&finish
+    let addressed = abs(word - $row) lt 0.5
+    let risen = peak gt 0.45
+    if addressed ne risen
+      let wrong = 1
+    end
+  end
+  let wordline_errors = wordline_errors + wrong
+end
+
+* data: every bit of the three reads at the next rising edge
+let errors = 0
+foreach cycle 2 3 4
+  let sample = first_rise + ($cycle + 1)*period
+  let want = expected[$cycle]
+  foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    meas tran level find v(q$bit) at=$&sample
+    let got = level gt half
+    if got ne want
+      let errors = errors + 1
+    end
+  end
+end
+
+* Access runs to the last crossing of Q before the next edge, so a Q that
+* glitches or settles late is timed by its final edge. A bit that never
+* crosses in the cycle is charged the whole period.
+let points = length(time)
+let instants = time[1,points-1]
 let worst = 0
 foreach cycle 3 4
   let start = first_rise + $cycle*period - 0.3n
+  let finish = first_rise + ($cycle + 1)*period
+  let window = (instants gt start) * (instants lt finish)
+  meas tran tedge when v(clk)=$&half rise=1 td=$&start
   foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    meas tran taccess trig v(clk) val=$&half rise=1 td=$&start targ v(q$bit) val=$&half cross=1 td=$&start
+    let above = v(q$bit) gt half
+    let flips = abs(above[1,points-1] - above[0,points-2])
+    let crossings = floor(mean(flips*window)*(points-1) + 0.5)
+    let taccess = period
+    if crossings gt 0
+      meas tran tlast when v(q$bit)=$&half cross=$&crossings td=$&start
+      let taccess = tlast - tedge
+    end
     if taccess > worst
       let worst = taccess
     end
@@ -79,6 +131,6 @@ foreach cycle 2 3 4
 end
 let split_mv = least*1e3
 
-print access_ns split_mv
+print access_ns split_mv errors wordline_errors
 .endc
 .end
