@@ -8,7 +8,9 @@ ARRAY := spice/column.spice spice/row_decoder.spice spice/sram16x16.spice
 PROGRAMS := pattern power standby
 STIMULUS := $(PROGRAMS:%=benches/%_stimulus.sp)
 
-.PHONY: all netlists array stimulus check-generated unit signoff test clean
+JOBS ?= 4
+
+.PHONY: all netlists array stimulus check-generated unit signoff test clean weakest-cell crossings layout plot-layout
 
 all: netlists array stimulus
 
@@ -40,10 +42,38 @@ check-generated:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists check-generated
-	signoff run signoff/sram.toml
+# Both configurations run side by side, each told the whole machine, and the
+# target fails when either of them ends SIGNOFF FAIL or can't be read.
+signoff: netlists check-generated layout
+	@mkdir -p build
+	signoff run signoff/column.toml > build/signoff_column.log 2>&1 & column=$$!; \
+	signoff run signoff/sram.toml; sram=$$?; \
+	wait $$column; column_status=$$?; \
+	cat build/signoff_column.log; \
+	test $$sram -eq 0 && test $$column_status -eq 0
 
 test: netlists check-generated unit signoff
+
+layout: build/layout/column.gds
+
+build/layout/column.gds: layout/column.tcl
+	@mkdir -p $(dir $@)
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< </dev/null > build/layout/column.log
+
+plot-layout: doc/column_layout.png
+
+doc/column_layout.png: scripts/plot_column.py build/layout/column.gds
+	$${PYTHON_EXE:-$(PYTHON)} $< build/layout/column.gds $@
+
+# runs outside CI, recorded in the design notes
+
+weakest-cell: netlists array
+	signoff sim signoff/sram.toml read --corner sf --samples 30 -j $(JOBS) --out build/weakest_cell
+
+crossings: netlists array
+	signoff sim signoff/sram.toml sense_offset snm write_trip read --corner ss --at temp=105 -j $(JOBS) --out build/crossing_ss_hot
+	signoff sim signoff/sram.toml sense_offset snm write_trip read --corner ff --at temp=-40 -j $(JOBS) --out build/crossing_ff_cold
+	signoff sim signoff/sram.toml sense_offset snm write_trip read --corner ff --at temp=105 --at vdd=1.62 -j $(JOBS) --out build/crossing_ff_hot_low
 
 clean:
 	rm -rf build

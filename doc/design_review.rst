@@ -59,7 +59,7 @@ Plan review
      - A drawn column judged only in a configuration of kind models would never be held to DRC, LVS or extraction.
      - high
      - The drawn column gets a configuration of kind analog with one row on the column alone.
-     - *to come* with the layout
+     - ``signoff/column.toml`` (drc, lvs, pex and the ``column_split`` row)
    * - 10
      - A sigma from 30 samples can read 1.21 times low at 90% confidence, so a measured 15 mV allows 18 mV.
      - low
@@ -92,9 +92,47 @@ Second review
      - A row decoder whose second predecoder sees A[2] on both inputs reaches only eight wordlines. A checkerboard depends only on address parity, so it still reads back with no error, and no two wordlines overlap.
      - high
      - The pattern bench counts an error for every access in which the wordline named by the applied address is not the only one that rises.
-     - ``pattern.errors``; planted fault ``half_decoder``, which gave 32 wordline errors and no data error in a pattern run at tt
+     - ``pattern.errors`` and ``read.wordline_errors``; planted fault ``half_decoder``, which gave 32 wordline errors and no data error in a pattern run at tt, and 5 wordline errors and no data error in a read run at tt, so the fault is now aimed at the ``read_wordline`` row
    * - 14
      - With a 120 mV split and a 15 mV offset sigma, the systematic terms (30 mV) and six sigma of the random terms (103 mV) leave the split 13 mV short, so sense enable may fire before the split exceeds the offset budget.
      - medium
      - The specification's 120 mV row stays, and a row of the project's own holds the split to at least 150 mV at every corner.
      - ``split_over_offset_budget`` row
+
+Review of the layout, model and controller plan
+-----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - The controller's testbench planted memory faults with ``force`` on the model's array, which Icarus refuses for a word of a variable array and which can't model a transition or coupling fault. The testbench also had no parameter file, so every read returned an unknown word and a clean memory failed.
+     - high
+     - Memory faults are planted by rewriting array bits from a process of the testbench just after the model's write, and the model reads a typical parameter set kept in ``tests/cases/``.
+     - *to come*: ``bist_bench`` row and the logic fault, with the model and the controller
+   * - B2
+     - A configuration of the column that stood on limits of its own could have its split row eased.
+     - medium
+     - The column's corners and split row are locked, and ``signoff/column.toml`` includes them.
+     - ``signoff run signoff/column.toml`` (lock, drc, lvs, pex and the ``column_split`` row)
+   * - B3
+     - A model fault that fired SAE from PHI2 ahead of the chain put SAE ahead of the wordline at ss, so the model's split went negative and the transistor read found no Q edge. The model bench then failed instead of catching the fault.
+     - medium
+     - The model fault must leave both reads resolving, for example a Q buffer drawn at ten times its length.
+     - *to come*: the model fault, with the model
+   * - B4
+     - With the model, the drawn column and the model fault, CI holds about 33 whole-macro transients, 160 to 280 CPU-minutes, and a critical path of 22 to 32 minutes when the two configurations run in turn.
+     - medium
+     - The two configurations run side by side, the transient step of the long benches is capped at 0.5 ns where every figure holds, and the half-decoder fault reruns five reads instead of a pattern run.
+     - CI wall time and CPU-minutes in the README
+   * - B5
+     - The standby budget gave the periphery 0.5 uA, while 21 input latches alone leak 0.26 uA at ff, which leaves 3.9 nA a cell and not 5.9.
+     - low (stretch row)
+     - Periphery budget of 1 uA and 3.9 nA a cell. Periphery PMOS that are off in standby use longer channels or ``pfet_01v8_hvt``, and the cell keeps ``pfet_01v8`` with a long pull-up.
+     - ``cell_leakage`` row at ff; ``standby_leakage`` at ff

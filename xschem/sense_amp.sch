@@ -46,18 +46,18 @@ C {lab_pin.sym} 180 300 0 1 {name=l26 lab=sae}
 C {lab_pin.sym} 220 330 0 0 {name=l27 lab=vss}
 C {lab_pin.sym} 220 300 0 0 {name=l28 lab=vss}
 T {footer, wide to fire fast} 260 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -100 0 0 {name=M8 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -100 0 0 {name=M8 W=0.84 L=0.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -70 0 0 {name=l29 lab=out}
 C {lab_pin.sym} 780 -100 0 1 {name=l30 lab=sense_blb}
 C {lab_pin.sym} 820 -130 0 0 {name=l31 lab=vdd}
 C {lab_pin.sym} 820 -100 0 0 {name=l32 lab=vdd}
-T {output inverters equal, so the latch sees equal loads} 860 -80 0 0 0.2 0.2 {}
+T {output inverters equal, so the latch sees equal loads; pull-ups at L=0.2, because at L=0.15 each leaks about 90 na at ff and 105 C with out low} 860 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 100 0 0 {name=M9 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 70 0 0 {name=l33 lab=out}
 C {lab_pin.sym} 780 100 0 1 {name=l34 lab=sense_blb}
 C {lab_pin.sym} 820 130 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 820 100 0 0 {name=l36 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 -100 0 0 {name=M10 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -100 0 0 {name=M10 W=0.84 L=0.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1120 -70 0 0 {name=l37 lab=outb}
 C {lab_pin.sym} 1080 -100 0 1 {name=l38 lab=sense_bl}
 C {lab_pin.sym} 1120 -130 0 0 {name=l39 lab=vdd}

@@ -1,0 +1,480 @@
+set pitch 7.2
+set cell_height 2.2
+set array_bottom 21.4
+set words 16
+set output [file join [pwd] build layout]
+file mkdir $output
+
+drc off
+snap internal
+load column
+select top cell
+
+# cell-local transform, used by the bitcell
+set origin_x 0.0
+set origin_y 0.0
+set flip 1
+
+proc at {y} {
+    global origin_y flip
+    return [expr {$origin_y + $flip * $y}]
+}
+
+proc um {value} {
+    return [format %.3fum $value]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    global origin_x
+    set ya [at $y1]
+    set yb [at $y2]
+    if {$ya > $yb} { lassign [list $yb $ya] ya yb }
+    box [um [expr {$origin_x + $x1}]] [um $ya] [um [expr {$origin_x + $x2}]] [um $yb]
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set half [expr {$size / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# one generated layout for each device size
+array set devices {}
+proc fet {type w l x y {turn 0}} {
+    global devices origin_x
+    set key "$type $w $l"
+    if {![info exists devices($key)]} {
+        box 0 0 0 0
+        magic::gencell sky130::sky130_fd_pr__${type}_01v8 scratch \
+            w $w l $l nf 1 m 1 guard 0 topc 0 botc 0
+        set devices($key) [instance list celldef scratch]
+        select cell scratch
+        delete
+    }
+    box 0 0 0 0
+    set px [um [expr {$origin_x + $x}]]
+    set py [um [at $y]]
+    if {$turn} {
+        getcell $devices($key) 90 child 0 0 parent $px $py
+    } else {
+        getcell $devices($key) child 0 0 parent $px $py
+    }
+    select clear
+}
+
+# contact stacks, from a poly or an m1 pad up to the named layer
+proc polycon {x y {top metal1}} {
+    square poly $x $y 0.33
+    square pc $x $y 0.17
+    rect li [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
+    if {$top eq "li"} return
+    square viali $x $y 0.17
+    square metal1 $x $y 0.29
+    if {$top eq "metal1"} return
+    up $x $y $top
+}
+
+proc up {x y top} {
+    square metal1 $x $y 0.32
+    square via1 $x $y 0.26
+    square metal2 $x $y 0.32
+    if {$top eq "metal2"} return
+    square metal2 $x $y 0.38
+    square via2 $x $y 0.28
+    square metal3 $x $y 0.38
+}
+
+proc liup {x y} {
+    square li $x $y 0.33
+    square viali $x $y 0.17
+    square metal1 $x $y 0.29
+}
+
+proc tap {kind x y} {
+    if {$kind eq "n"} {
+        square nsd $x $y 0.42
+        square nsc $x $y 0.17
+    } else {
+        square psd $x $y 0.42
+        square psc $x $y 0.17
+    }
+    liup $x $y
+}
+
+proc hline {layer y width} {
+    global pitch
+    set half [expr {$width / 2.0}]
+    rect $layer 0 [expr {$y - $half}] $pitch [expr {$y + $half}]
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name c $layer
+    port make
+}
+
+# bitcell: vss rail on the lower edge, bitline contacts and vdd on the upper edge,
+# both shared with the mirrored neighbour
+set bitline_x 1.325
+set pullup_x 2.62
+set gate_x 3.15
+set wordline_x 0.55
+
+proc bitcell {index} {
+    global origin_y flip cell_height array_bottom pitch
+    global bitline_x pullup_x gate_x wordline_x
+    set h $cell_height
+    if {$index % 2 == 0} {
+        set origin_y [expr {$array_bottom + $index * $h}]
+        set flip 1
+    } else {
+        set origin_y [expr {$array_bottom + ($index + 1) * $h}]
+        set flip -1
+    }
+
+    foreach side {0 1} {
+        if {$side == 0} {
+            set xn $bitline_x
+            set xp $pullup_x
+            set xw $wordline_x
+            set dir 1
+        } else {
+            set xn [expr {$pitch - $bitline_x}]
+            set xp [expr {$pitch - $pullup_x}]
+            set xw [expr {$pitch - $wordline_x}]
+            set dir -1
+        }
+        set xg [expr {$pitch - $gate_x}]
+        if {$side == 0} { set xg $gate_x }
+
+        # pull-down, access and pull-up devices
+        fet nfet 0.84 0.15 $xn 0.22 1
+        fet nfet 0.55 0.15 $xn [expr {$h - 0.22}] 1
+        fet pfet 0.42 0.5 $xp [expr {$h - 0.395}] 1
+
+        # storage node between pull-down and access device
+        rect metal1 [expr {$xn - 0.115}] 0.44 [expr {$xn + 0.115}] [expr {$h - 0.44}]
+        rect metal1 [expr {$xn - 0.275}] [expr {$h - 0.79}] [expr {$xn + 0.275}] [expr {$h - 0.44}]
+
+        # gate poly of pull-down and pull-up, tied to the opposite node
+        set gate_in [expr {$xg - 0.075}]
+        set gate_out [expr {$xg + 0.075}]
+        if {$dir == 1} {
+            rect poly [expr {$xn + 0.5}] 0.145 $gate_out 0.295
+            rect poly [expr {$xp + 0.3}] [expr {$h - 0.645}] $gate_out [expr {$h - 0.145}]
+        } else {
+            rect poly $gate_in 0.145 [expr {$xn - 0.5}] 0.295
+            rect poly $gate_in [expr {$h - 0.645}] [expr {$xp - 0.3}] [expr {$h - 0.145}]
+        }
+        rect poly $gate_in 0.145 $gate_out [expr {$h - 0.145}]
+
+        # access gate to the wordline stack
+        if {$dir == 1} {
+            rect poly [expr {$xw - 0.075}] [expr {$h - 0.295}] [expr {$xn - 0.3}] [expr {$h - 0.145}]
+        } else {
+            rect poly [expr {$xn + 0.3}] [expr {$h - 0.295}] [expr {$xw + 0.075}] [expr {$h - 0.145}]
+        }
+        rect poly [expr {$xw - 0.075}] [expr {$h - 1.0}] [expr {$xw + 0.075}] [expr {$h - 0.145}]
+        polycon $xw [expr {$h - 1.0}] metal3
+    }
+
+    # cross-coupling: q at the pull-up drain level, qb lower down
+    set xq $bitline_x
+    set xqb [expr {$pitch - $bitline_x}]
+    set right_gate [expr {$pitch - $gate_x}]
+    set right_pullup [expr {$pitch - $pullup_x}]
+    set yq [expr {$h - 0.79}]
+    set yqb 0.81
+    polycon $right_gate $yq
+    polycon $gate_x $yqb
+    rect metal1 [expr {$xq - 0.115}] [expr {$yq - 0.115}] [expr {$right_gate + 0.16}] [expr {$yq + 0.115}]
+    rect metal1 [expr {$gate_x - 0.16}] [expr {$yqb - 0.115}] [expr {$xqb + 0.115}] [expr {$yqb + 0.115}]
+    rect metal1 [expr {$right_pullup - 0.115}] $yqb [expr {$right_pullup + 0.115}] $yq
+
+    # supplies and taps
+    # p-taps sit on both side edges because the well strip cuts the cell in two,
+    # and the full rule set (LU.2) measures tap distance around it
+    rect metal1 0 -0.17 $pitch 0.17
+    tap p 0.3 0
+    tap p [expr {$pitch - 0.3}] 0
+    rect metal1 [expr {$pullup_x - 0.21}] [expr {$h - 0.115}] [expr {$pitch - $pullup_x + 0.21}] [expr {$h + 0.115}]
+    tap n [expr {$pitch / 2}] $h
+    up [expr {$pitch / 2}] $h metal3
+    rect metal3 0 [expr {$h - 0.2}] $pitch [expr {$h + 0.2}]
+    rect metal3 0 [expr {$h - 1.17}] $pitch [expr {$h - 0.83}]
+    foreach x [list 0.16 [expr {$pitch - 0.16}]] {
+        rect metal1 [expr {$x - 0.16}] -0.16 [expr {$x + 0.16}] 0.16
+        rect via1 [expr {$x - 0.13}] -0.13 [expr {$x + 0.13}] 0.13
+        rect metal2 [expr {$x - 0.16}] -0.16 [expr {$x + 0.16}] 0.16
+    }
+
+    set origin_y 0.0
+    set flip 1
+}
+
+# bitline contact on the shared upper edge of a pair, one for each bitline
+proc bitline_contacts {boundary} {
+    global bitline_x pitch
+    foreach x [list $bitline_x [expr {$pitch - $bitline_x}]] {
+        up $x $boundary metal2
+    }
+}
+
+proc sense_amp {} {
+    global pitch
+    set mid [expr {$pitch / 2}]
+
+    # footer and its sense-enable stack
+    fet nfet 2 0.15 $mid 2.2
+    rect poly [expr {$mid - 0.075}] 0.685 [expr {$mid + 0.075}] 1.2
+    rect poly 2.86 0.685 [expr {$mid + 0.075}] 1.015
+    polycon 3.025 0.85 metal3
+    rect metal1 [expr {$mid + 0.105}] 0.35 [expr {$mid + 0.335}] 1.2
+
+    # tail
+    # generated source strips end at the diffusion edge, so they are extended onto the wire
+    rect metal1 2.93 3.44 4.27 3.66
+    rect metal1 2.93 3.44 3.16 3.85
+    rect metal1 4.04 3.44 4.27 3.85
+    rect metal1 [expr {$mid - 0.335}] 3.2 [expr {$mid - 0.105}] 3.66
+
+    # latch and output inverters, mirrored about the centre line
+    foreach {x w l} {0.545 0.42 0.15 2.65 2 0.5} {
+        fet nfet $w $l $x 4.85
+        fet nfet $w $l [expr {$pitch - $x}] 4.85
+    }
+    # the output pull-up is centred 25 nm outward, so its longer gate keeps diffusion spacing to the isolation device
+    foreach {x w l} {0.52 0.84 0.2 1.545 1 0.15 2.65 0.84 0.3} {
+        fet pfet $w $l $x 7.9
+        fet pfet $w $l [expr {$pitch - $x}] 7.9
+    }
+
+    # dummy poly at the outer ends of the latch rows
+    foreach {x y half} {1.96 4.85 1.0 2.06 7.9 0.5} {
+        rect poly [expr {$x - 0.075}] [expr {$y - $half}] [expr {$x + 0.075}] [expr {$y + $half}]
+        rect poly [expr {$pitch - $x - 0.075}] [expr {$y - $half}] [expr {$pitch - $x + 0.075}] [expr {$y + $half}]
+    }
+
+    # shared gates between the n and p rows
+    foreach {x half} {0.545 0.075 2.65 0.165} {
+        set top 7.35
+        set bottom [expr {$half > 0.1 ? 5.98 : 5.19}]
+        rect poly [expr {$x - $half}] $bottom [expr {$x + $half}] $top
+        rect poly [expr {$pitch - $x - $half}] $bottom [expr {$pitch - $x + $half}] $top
+    }
+
+    # sense_bl and sense_blb drains
+    rect metal1 2.14 5.85 2.47 7.48
+    rect metal1 4.73 5.85 5.06 7.48
+    rect metal1 1.65 7.8 2.47 8.0
+    rect metal1 4.73 7.8 5.55 8.0
+
+    # cross-coupling on local interconnect
+    polycon 0.545 6.35 li
+    polycon 4.55 6.35 li
+    rect li 0.545 6.265 4.55 6.435
+    liup 2.305 6.35
+    polycon 2.65 6.95 li
+    polycon 6.655 6.95 li
+    rect li 2.65 6.865 6.655 7.035
+    liup 4.895 6.95
+
+    # outputs leave on metal2 at the lower edge
+    foreach x {0.765 6.435} {
+        up $x 4.85 metal2
+        up $x 7.9 metal2
+        rect metal2 [expr {$x - 0.1}] 0 [expr {$x + 0.1}] 7.9
+    }
+
+    # supply straps of the rows
+    foreach x {0.325 6.875} {
+        rect metal1 [expr {$x - 0.115}] 0.35 [expr {$x + 0.115}] 4.64
+        rect metal1 [expr {$x - 0.115}] 8.32 [expr {$x + 0.115}] 9.5
+    }
+    foreach x {2.945 4.255} {
+        rect metal1 [expr {$x - 0.115}] 8.32 [expr {$x + 0.115}] 9.5
+    }
+
+    # isolation gates
+    rect poly 1.47 8.775 5.73 8.925
+    rect poly 1.47 8.4 1.62 8.925
+    rect poly 5.58 8.4 5.73 8.925
+    polycon $mid 8.85 metal3
+
+    # bitlines onto the isolation devices
+    up 1.325 7.9 metal2
+    up 5.875 7.9 metal2
+}
+
+proc precharge_write {} {
+    global pitch
+    set mid [expr {$pitch / 2}]
+
+    # write pull-ups and inverter pfets
+    fet pfet 1 0.15 0.545 11.3
+    fet pfet 1.5 0.15 1.545 11.3
+    fet pfet 1.5 0.15 2.545 11.3
+    fet pfet 1 0.25 $mid 11.3
+    fet pfet 1.5 0.15 4.655 11.3
+    fet pfet 1.5 0.15 5.655 11.3
+
+    # write pull-downs and inverter nfets
+    fet nfet 0.5 0.15 0.545 14.55
+    fet nfet 2 0.15 1.545 14.55
+    fet nfet 2 0.15 2.545 14.55
+    fet nfet 0.5 0.15 $mid 14.55
+    fet nfet 2 0.15 4.655 14.55
+    fet nfet 2 0.15 5.655 14.55
+
+    # precharge and equaliser
+    fet pfet 2 0.15 1.105 18.7
+    fet pfet 1 0.15 2.3 18.7
+    fet pfet 2 0.15 6.095 18.7
+
+    # stack midpoints
+    foreach y {11.3 14.55} {
+        rect metal1 1.65 [expr {$y - 0.1}] 2.44 [expr {$y + 0.1}]
+        rect metal1 4.76 [expr {$y - 0.1}] 5.55 [expr {$y + 0.1}]
+    }
+    rect metal1 1.21 18.6 2.195 18.8
+    rect metal1 2.405 18.6 5.99 18.8
+
+    # supply straps
+    foreach {x y1 y2} {0.325 9.5 10.8  2.765 9.5 10.55  3.33 9.5 10.8  4.435 9.5 10.55
+                       0.325 14.8 16.6  2.765 15.55 16.6  3.38 14.8 16.6  4.435 15.55 16.6
+                       0.885 19.7 20.3  6.315 19.7 20.3} {
+        rect metal1 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] $y2
+    }
+
+    # wen_n: inverter output to the pull-up stack gates
+    rect metal1 0.65 9.9 0.88 14.3
+    polycon 0.95 10.0
+    rect poly 0.785 9.925 5.73 10.075
+    rect poly 1.47 9.925 1.62 10.42
+    rect poly 5.58 9.925 5.73 10.42
+
+    # shared gates between the rows
+    rect poly 0.47 11.93 0.62 14.17
+    rect poly 2.47 12.18 2.62 13.42
+    rect poly 3.525 11.93 3.675 14.17
+    rect poly 4.58 12.18 4.73 13.42
+
+    # d_n
+    polycon 2.545 12.55
+    rect metal1 2.545 12.44 3.985 12.66
+    rect metal1 3.705 11.8 3.985 14.3
+
+    # d from the lower edge
+    rect poly $mid 13.075 4.655 13.225
+    polycon 4.3 13.15 metal2
+    rect poly 4.135 12.985 4.73 13.315
+    rect metal2 4.2 0 4.4 13.15
+
+    # wen to the pull-down stack gates and the inverter
+    rect poly 0.47 14.93 0.62 16.075
+    rect poly 1.47 15.68 1.62 16.075
+    rect poly 5.58 15.68 5.73 16.075
+    rect poly 0.47 15.925 5.73 16.075
+    polycon 2.0 16.0 metal3
+
+    # pchb
+    rect poly 1.03 17.175 6.17 17.325
+    rect poly 1.03 17.175 1.18 17.7
+    rect poly 2.225 17.175 2.375 18.2
+    rect poly 6.02 17.175 6.17 17.7
+    polycon 3.0 17.25 metal3
+
+    # bitlines
+    foreach x {1.325 5.875} {
+        foreach y {11.3 14.55 18.7} {
+            up $x $y metal2
+        }
+    }
+}
+
+# assembly
+sense_amp
+precharge_write
+for {set index 0} {$index < $words} {incr index} {
+    bitcell $index
+}
+for {set pair 0} {$pair < $words / 2} {incr pair} {
+    bitline_contacts [expr {$array_bottom + (2 * $pair + 1) * $cell_height}]
+}
+set top [expr {$array_bottom + $words * $cell_height}]
+
+# wells
+rect nwell 0 7.0 $pitch 12.6
+rect nwell 0 17.05 $pitch 20.8
+rect nwell 2.1 20.8 5.1 $top
+
+# supply rails and taps of the periphery
+foreach y {0.35 16.6} {
+    hline metal1 $y 0.34
+}
+foreach y {9.5 20.3} {
+    hline metal1 $y 0.34
+}
+foreach x {1.5 5.7} { tap p $x 0.35 }
+tap p 6.5 16.6
+foreach x {0.9 6.3} { tap n $x 9.5 }
+tap n 3.0 20.3
+
+# vss straps on both side edges, vdd strap on the centre line
+foreach x [list 0 [expr {$pitch - 0.16}]] {
+    rect metal2 $x 0.18 [expr {$x + 0.16}] $top
+}
+foreach y {0.35 16.6} {
+    foreach x [list 0.16 [expr {$pitch - 0.16}]] {
+        up $x $y metal2
+    }
+}
+set mid [expr {$pitch / 2}]
+rect metal2 [expr {$mid - 0.15}] 9.34 [expr {$mid + 0.15}] [expr {$top - $cell_height}]
+foreach y {9.5 20.3} {
+    up $mid $y metal2
+}
+
+# bitlines
+foreach x [list $bitline_x [expr {$pitch - $bitline_x}]] {
+    rect metal2 [expr {$x - 0.1}] 7.9 [expr {$x + 0.1}] [expr {$top - $cell_height}]
+}
+
+# control lines
+foreach y {0.85 8.85 16.0 17.25} {
+    hline metal3 $y 0.34
+}
+
+# labels
+for {set index 0} {$index < $words} {incr index} {
+    if {$index % 2 == 0} {
+        set y [expr {$array_bottom + $index * $cell_height + $cell_height - 1.0}]
+    } else {
+        set y [expr {$array_bottom + $index * $cell_height + 1.0}]
+    }
+    pin wl$index metal3 0 [expr {$y - 0.17}] 0.3 [expr {$y + 0.17}]
+}
+pin sae metal3 0 0.68 0.3 1.02
+pin iso metal3 0 8.68 0.3 9.02
+pin wen metal3 0 15.83 0.3 16.17
+pin pchb metal3 0 17.08 0.3 17.42
+pin vss metal1 0 0.18 0.3 0.52
+pin vdd metal1 0 9.33 0.3 9.67
+pin outb metal2 0.665 0 0.865 0.2
+pin out metal2 6.335 0 6.535 0.2
+pin d metal2 4.2 0 4.4 0.2
+set y [expr {$array_bottom + 8 * $cell_height}]
+pin bl metal2 [expr {$bitline_x - 0.1}] [expr {$y - 0.5}] [expr {$bitline_x + 0.1}] [expr {$y + 0.5}]
+pin blb metal2 [expr {$pitch - $bitline_x - 0.1}] [expr {$y - 0.5}] [expr {$pitch - $bitline_x + 0.1}] [expr {$y + 0.5}]
+select top cell
+drc on
+drc check
+drc catchup
+puts "drc errors: [drc list count total]"
+if {[info exists ::env(DRC_REPORT)]} {
+    foreach {why boxes} [drc listall why] {
+        foreach b $boxes { puts "DRC: $why :: [lmap v $b {expr {$v * 0.005}}]" }
+    }
+}
+gds write [file join $output column.gds]
+quit -noprompt
