@@ -21,7 +21,7 @@ vclk clk_source 0 pulse(0 {vdd} {first_rise-edge/2} {edge} {edge} {period/2-edge
 set num_threads=1
 save v(clk) i(vdd)
 let stop = first_rise + 33*period + 0.5n
-tran 50p $&stop 0 100p
+tran 0.2n $&stop 0 0.5n
 
 * the window holds the sixteen flipping writes and nothing else
 let from = first_rise + 17*period

@@ -19,7 +19,7 @@ vclk clk_source 0 pulse(0 {vdd} {first_rise-edge/2} {edge} {edge} {period/2-edge
 set num_threads=1
 save v(clk) i(vdd)
 let stop = first_rise + 17*period + 60n
-tran 50p $&stop 0 100p
+tran 0.2n $&stop 0 0.5n
 
 * The bitlines and the sense-amplifier nodes settle within some tens of
 * nanoseconds after the last access, so only the last 20 ns are averaged.
