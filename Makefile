@@ -67,13 +67,14 @@ doc/column_layout.png: scripts/plot_column.py build/layout/column.gds
 
 # runs outside CI, recorded in the design notes
 
-weakest-cell: netlists array
+weakest-cell: netlists array layout
 	signoff sim signoff/sram.toml read --corner sf --samples 30 -j $(JOBS) --out build/weakest_cell
 
-crossings: netlists array
+crossings: netlists array layout
 	signoff sim signoff/sram.toml sense_offset snm write_trip read --corner ss --at temp=105 -j $(JOBS) --out build/crossing_ss_hot
 	signoff sim signoff/sram.toml sense_offset snm write_trip read --corner ff --at temp=-40 -j $(JOBS) --out build/crossing_ff_cold
 	signoff sim signoff/sram.toml sense_offset snm write_trip read --corner ff --at temp=105 --at vdd=1.62 -j $(JOBS) --out build/crossing_ff_hot_low
+	signoff sim trials/passives.toml read -j $(JOBS) --out build/crossing_passives
 
 clean:
 	rm -rf build
