@@ -42,12 +42,18 @@ check-generated:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# Both configurations run side by side, each told the whole machine, and the
-# target fails when either of them ends SIGNOFF FAIL or can't be read.
+# Both configurations run side by side, and the target fails when either of
+# them ends SIGNOFF FAIL or can't be read. A whole-macro ngspice run on the
+# extracted column holds about 2.3 GB, so the runs at once are bounded by
+# memory (3 GB each) as well as by cores, and the column takes a quarter.
 signoff: netlists check-generated layout
 	@mkdir -p build
-	signoff run signoff/column.toml > build/signoff_column.log 2>&1 & column=$$!; \
-	signoff run signoff/sram.toml; sram=$$?; \
+	cores=$$(nproc); memory=$$(awk '/MemAvailable/ {print int($$2 / 3000000)}' /proc/meminfo); \
+	total=$$(( cores < memory ? cores : memory )); [ $$total -ge 2 ] || total=2; \
+	column_jobs=$$(( total / 4 > 0 ? total / 4 : 1 )); sram_jobs=$$(( total - column_jobs )); \
+	echo "signoff runs: $$sram_jobs for sram, $$column_jobs for column"; \
+	signoff run -j $$column_jobs signoff/column.toml > build/signoff_column.log 2>&1 & column=$$!; \
+	signoff run -j $$sram_jobs signoff/sram.toml; sram=$$?; \
 	wait $$column; column_status=$$?; \
 	cat build/signoff_column.log; \
 	test $$sram -eq 0 && test $$column_status -eq 0

@@ -39,7 +39,7 @@ Plan review
      - The error budget had no term for the weakest cell's read current, about 30% below nominal for the 4.5 sigma cell of 256.
      - high
      - Cell-current term added, random terms in root sum of squares, 200 mV nominal split as the design target.
-     - *to come*: read bench with a mismatch sample on the selected cell
+     - read bench with 30 mismatch samples at sf on the extracted column (``make weakest-cell``), outside CI, recorded in the notes on corners and the weakest cell
    * - 6
      - With the isolation devices on SAE alone, a write held a latch node at mid-rail for the whole access phase, so its output inverter drew crowbar current and ``out`` toggled.
      - medium
@@ -74,7 +74,7 @@ Plan review
      - The leakage budget aimed at the cell's NMOS, while its off pull-up and the periphery leak more.
      - low
      - Periphery budget of 0.5 uA, pull-up length as the first lever, wordline-driver PMOS lengthened or stacked.
-     - *to come*: ``standby_leakage`` at ff with the corners
+     - ``cell_leakage`` row at ff; ``standby_leakage`` at ff, with the attempts recorded in the standby leakage notes
 
 Second review
 -------------
