@@ -45,12 +45,16 @@ unit:
 # Both configurations run side by side, and the target fails when either of
 # them ends SIGNOFF FAIL or can't be read. A whole-macro ngspice run on the
 # extracted column holds about 2.3 GB, so the runs at once are bounded by
-# memory (3 GB each) as well as by cores, and the column takes a quarter.
+# memory (3 GB each) as well as by cores. The column takes a quarter of the
+# cores and at least one, and the macro keeps every core, because the column's
+# runs end early and a 2-core machine would otherwise run the macro on one.
 signoff: netlists check-generated layout
 	@mkdir -p build
-	cores=$$(nproc); memory=$$(awk '/MemAvailable/ {print int($$2 / 3000000)}' /proc/meminfo); \
-	total=$$(( cores < memory ? cores : memory )); [ $$total -ge 2 ] || total=2; \
-	column_jobs=$$(( total / 4 > 0 ? total / 4 : 1 )); sram_jobs=$$(( total - column_jobs )); \
+	cores=$$(nproc); runs=$$(awk '/MemAvailable/ {print int($$2 / 3000000)}' /proc/meminfo); \
+	[ $$runs -ge 2 ] || runs=2; \
+	column_jobs=$$(( cores / 4 > 0 ? cores / 4 : 1 )); \
+	sram_jobs=$$(( runs - column_jobs < cores ? runs - column_jobs : cores )); \
+	[ $$sram_jobs -ge 1 ] || sram_jobs=1; \
 	echo "signoff runs: $$sram_jobs for sram, $$column_jobs for column"; \
 	signoff run -j $$column_jobs signoff/column.toml > build/signoff_column.log 2>&1 & column=$$!; \
 	signoff run -j $$sram_jobs signoff/sram.toml; sram=$$?; \

@@ -22,25 +22,39 @@ Inputs are latched while CLK is low and must be stable from 0.5 ns before the ri
 
 ## Results
 
-Every figure below comes from the CI run of 2026-12-24 (`.ci/run`, which runs `signoff run`) on commit e2787f9, and every one is simulated from the schematic netlists with estimated wire loads. No column is drawn yet, so no figure comes from an extracted layout. Corners are tt (1.80 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 105 C), sf (1.62 V, 105 C) and fs (1.98 V, -40 C).
+The figures below come from the CI run of 2026-12-25 (`.ci/run` on a clean clone of commit 685e275, with an empty HOME), which ran `signoff run` on both configurations. Corners are tt (1.80 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 105 C), sf (1.62 V, 105 C) and fs (1.98 V, -40 C).
 
-| Row | Limit | tt | Worst corner | Status |
-|---|---|---|---|---|
-| Read access, CLK to Q | at most 4.0 ns | 1.25 ns | 1.82 ns (ss) | met |
-| Checkerboard and inverse, errors | 0 | 0 | 0 at every corner | met |
-| Checkerboard and inverse at 200 MHz, errors (stretch) | 0 | 0 | tt only | met |
-| Sense offset sigma, 30 samples | at most 15 mV | 5.72 mV | 5.92 mV (fs) | met |
-| Bitline split at sense enable | at least 120 mV | 666 mV | 567 mV (ss) | met |
-| Read SNM, mean minus three sigma, 30 samples | at least 80 mV | 245 mV | 146 mV (sf) | met |
-| Write trip, mean minus three sigma, 30 samples | at least 250 mV | 723 mV | 544 mV (ss) | met |
-| Write power at 100 MHz | at most 0.7 mW | 0.596 mW | tt only | met |
-| Standby current, clock stopped (stretch) | at most 2 uA at ff | | 8.00 uA (ff) | missed |
-| Precharge off to first wordline (own row) | at least 0.1 ns | 0.236 ns | 0.163 ns (ff) | met |
-| Time with two wordlines high (own row) | 0 | 0 | 0 at every corner | met |
-| Time with WEN and SAE both high (own row) | 0 | 0 | 0 at every corner | met |
-| Split against the offset budget (own row) | at least 150 mV | 666 mV | 567 mV (ss) | met |
+In the whole-macro benches (read, pattern, power and standby) all 16 columns are the extracted layout of the drawn column, with capacitance only, and the rest of the macro is simulated from the schematics with estimated wire loads. Each run's netlist says so ("column, extracted by Magic"), although the sign-off table of `signoff/sram.toml` labels these rows "schematic", because the rest of the macro is. The bitcell and sense-amplifier rows are judged on the schematic, as the specification asks.
 
-The model, the self-test controller and the drawn column are not built yet, and their rows stand in `signoff/pending`.
+| Row | Limit | Netlist | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|---|---|
+| Read access, CLK to the last Q crossing | at most 4.0 ns | extracted column | 1.402 | 2.011 | 1.119 | 1.684 | 1.133 |
+| Checkerboard and inverse, errors | 0 | extracted column | 0 | 0 | 0 | 0 | 0 |
+| Checkerboard and inverse at 200 MHz, errors (stretch) | 0 | extracted column | 0 | | | | |
+| Sense offset sigma, 30 samples (mV) | at most 15 | schematic | 5.69 | 5.47 | 5.79 | 5.54 | 5.88 |
+| Bitline split at sense enable (mV) | at least 120 | extracted column | 528 | 391 | 708 | 513 | 583 |
+| Read SNM, mean minus three sigma, 30 samples (mV) | at least 80 | schematic | 245 | 273 | 173 | 146 | 342 |
+| Write trip, mean minus three sigma, 30 samples (mV) | at least 250 | schematic | 723 | 544 | 911 | 714 | 734 |
+| Write power at 100 MHz (mW) | at most 0.7 | extracted column | 0.623 | | | | |
+| Standby current, clock stopped (uA, stretch) | at most 2 at ff | extracted column | | | 5.55 (missed) | | |
+| Column split, column configuration (mV) | at least 120 | extracted column | 552 | 416 | 688 | 509 | 529 |
+| Read errors (own row) | 0 | extracted column | 0 | 0 | 0 | 0 | 0 |
+| Read accesses with a wrong wordline (own row) | 0 | extracted column | 0 | 0 | 0 | 0 | 0 |
+| Precharge off to first wordline (ns, own row) | at least 0.1 | extracted column | 0.238 | 0.386 | 0.173 | 0.302 | 0.186 |
+| Time with two wordlines high (ns, own row) | 0 | extracted column | 0 | 0 | 0 | 0 | 0 |
+| Time with WEN and SAE both high (ns, own row) | 0 | extracted column | 0 | 0 | 0 | 0 | 0 |
+| Split against the offset budget (mV, own row) | at least 150 | extracted column | 528 | 391 | 708 | 513 | 583 |
+| Leakage of one cell (nA, own row) | at most 3.9 at ff | schematic | | | 0.129 | | |
+
+Every binding row is met at every corner. The standby stretch row is missed, and its two recorded attempts are given in the design notes under Standby leakage, Attempts. The column configuration (`signoff/column.toml`) ended SIGNOFF PASS with zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match of 122 devices and 25 ports, and its split row met at every corner. Its read bench differs from the macro's only in that the kit's standard cells of the bench and input latches are extracted from the kit's layouts there, which moves the split by -9% (fs) to +6% (ss). The three planted faults were caught: `narrow_wordline_pullup` by `bitline_split`, `half_decoder` by `read_wordline` and the layout fault `missing_bitline_contact` by LVS. The model and the self-test controller are not built yet, and their rows stand in `signoff/pending`, so `signoff/sram.toml` ends SIGNOFF OPEN.
+
+Runs outside CI are recorded in the design notes under Corners, crossings and the weakest cell (30 mismatch samples of the read at sf, least split 347 mV and no read error, and the crossings of the specification's ranges, where every block works and every row holds).
+
+## Column layout
+
+The column is drawn by `layout/column.tcl`, a Magic script (`make layout`, written to `build/layout/column.gds`), and `doc/column_layout.png` is made from it by `scripts/plot_column.py` (`make plot-layout`). It is 7.2 um wide, which is the bitcell pitch, and 56.9 um tall. From the bottom edge it holds the sense amplifier, `precharge_write` (to 21.4 um) and 16 bitcells of 7.2 by 2.2 um, mirrored in pairs that share their supply rails and bitline contacts, with well and substrate taps at every pair. BL and BLB run on metal2 as mirror images, and the wordlines, controls and supplies reach both side edges on metal3 and metal1. The 16 abutted columns take 115.2 by 56.9 um (6,560 um2). With a 10 um strip beside them for the row decoder and a 10 um strip below for the clock generator, sense timer and latches, none of which is drawn yet, the macro is estimated at 125 by 67 um, about 8,400 um2.
+
+The sense amplifier's cross-coupled pairs and isolation pair are mirror images about the centre line, each device its own instance, with dummy poly at the outer ends of the latch rows. The row of isolation and output devices is too full at the column edges for dummy poly, and the footer and the latch's crossing wires are not symmetric. Sixteen columns side by side have not been drawn, so their abutment is not checked.
 
 ## Use
 
@@ -50,29 +64,38 @@ Run the checkerboard and its inverse at the typical corner, and print the errors
 
     make netlists && signoff sim signoff/sram.toml pattern --corner tt
 
-Run the tests, which build every netlist, check the generated files, run the unit tests of the measurement scripts and then the whole sign-off:
+Run the tests, which build every netlist and the column layout, check the generated files, run the unit tests of the measurement scripts and then the whole sign-off of both configurations side by side:
 
     make test
+
+Draw the column and check it alone (DRC, LVS and extraction):
+
+    make layout && signoff run signoff/column.toml --only drc,lvs,pex
+
+The runs outside CI are `make weakest-cell` and `make crossings` (`JOBS` sets the cores, 4 by default).
 
 `.ci/run` installs what the tests need and runs `make test` from an empty HOME.
 
 ## Run time
 
-Times are wall-clock minutes of one ngspice run on one thread. A whole-macro run spends one to four minutes setting up the kit's device models for about 2,900 transistors in the macro and 260 in the bench drivers and loads before its transient starts, which is most of a read run.
+Each figure is the CPU time of the ngspice runs of one bench or fault in the CI run of 2026-12-25 on commit 685e275 (from each run's deck and log times), on an 8-core machine with 8 runs at once. A whole-macro run spends one to four minutes setting up the kit's device models before its transient starts, which is most of a read run.
 
-| Bench | Run | In CI (8 runs at once) | Alone or with 3 others |
+| Configuration | Bench or check | Runs | CPU-minutes |
 |---|---|---|---|
-| read | tt, 5 cycles | 1.6 | 1.5 |
-| pattern | tt, 64 cycles at 100 MHz | 14 | 15 |
-| pattern | tt, 64 cycles at 200 MHz | 11 | 12 |
-| pattern | ss, 64 cycles at 100 MHz | 16 | 17 |
-| power | tt, 33 cycles | 8 | 8 |
-| standby | ff, 17 cycles and 60 ns stopped | 5 | 5 |
-| sense_offset | one sample | 0.1 | |
-| snm | one sample | 0.02 | |
-| write_trip | one sample | 0.01 | |
+| sram | pattern, 5 corners at 100 MHz and tt at 200 MHz | 6 | 87.0 |
+| sram | read | 5 | 10.8 |
+| sram | sense_offset | 150 | 10.5 |
+| sram | snm | 150 | 1.2 |
+| sram | write_trip | 150 | 0.7 |
+| sram | power | 1 | 6.6 |
+| sram | standby | 1 | 3.6 |
+| sram | cell_leakage | 1 | 0.0 |
+| sram | fault `narrow_wordline_pullup` (read) | 5 | 12.0 |
+| sram | fault `half_decoder` (read) | 5 | 11.6 |
+| column | read | 5 | 10.4 |
+| column | drc, lvs, pex and the layout fault | | 0.2 |
 
-A whole CI run holds 13 whole-macro transients (6 pattern, 5 read, power and standby), 450 mismatch samples and two planted faults (one pattern run and five read runs). It took 31 minutes on 8 cores in the run of 2026-12-24 on commit e2787f9 and 33 minutes in the run of 2026-12-25 on commit b9bbb8b, against an aim of 30 minutes.
+The whole of `.ci/run` took 35.8 minutes of wall time and 156 CPU-minutes (user and system time of all its processes), against an aim of 30 minutes. The spec check of `signoff/sram.toml` took 31 minutes of it, and its faults 5. From its CPU time, the same run is estimated at about 80 minutes on a 2-core machine, under the 120-minute limit. The `signoff` target bounds the runs at once by memory as well as by cores, because a whole-macro run on the extracted column holds about 2.3 GB (design failure note Sign-off runs killed for memory). Outside CI, `make weakest-cell` takes about 59 CPU-minutes and `make crossings` about 15.
 
 ## Layout of the repository
 
@@ -82,6 +105,9 @@ A whole CI run holds 13 whole-macro transients (6 pattern, 5 read, power and sta
 | `spice` | column, row decoder and macro netlists, typed out by `scripts/gen_array.tcl` |
 | `benches` | ngspice decks, and their input sources typed out by `scripts/gen_stimulus.tcl` |
 | `measure` | read-SNM and write-trip measurements in Python |
-| `signoff` | sign-off configuration, the specification's locked limits and the pending list |
+| `layout` | Magic script of the drawn column |
+| `signoff` | sign-off configurations of the macro and the column, the specification's locked limits and the pending list |
+| `trials` | a configuration outside CI for the passives crossing |
+| `scripts` | generators of the array netlists and stimulus, and the layout plot |
 | `tests` | unit tests of the measurements and the planted faults |
-| `doc` | design review and notes on design failures |
+| `doc` | design review, notes on corners and standby leakage, notes on design failures, and the column plot |
