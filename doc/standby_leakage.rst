@@ -24,7 +24,7 @@ Attempts
      - ``cell_leakage`` at ff; ``standby`` at ff before and after the step cap (8.00 uA)
    * - 2
      - The two output pull-ups of the sense amplifier, which are off with ``out`` and ``outb`` low in standby, go from 0.84/0.15 um to 0.84/0.2 um in every column.
-     - 5.62 uA on the schematic column, from 8.00 uA, and 5.55 uA on the extracted column (CI run of 2026-12-25 on commit 685e275)
+     - 5.62 uA on the schematic column, from 8.00 uA, and 5.55 uA on the extracted column (CI run of 2026-12-25 on commit ab1bb6d)
      - read access at ss 1.829 ns against 1.803 ns; offset sigma at tt 5.69 mV against 5.72 mV
      - ``standby`` at ff, ``read`` at ss and ``sense_offset`` at tt, each on the schematic column before and after the change
 

@@ -22,7 +22,7 @@ Inputs are latched while CLK is low and must be stable from 0.5 ns before the ri
 
 ## Results
 
-The figures below come from the CI run of 2026-12-25 (`.ci/run` on a clean clone of commit 685e275, with an empty HOME), which ran `signoff run` on both configurations. Corners are tt (1.80 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 105 C), sf (1.62 V, 105 C) and fs (1.98 V, -40 C).
+The figures below come from the CI run of 2026-12-25 (`.ci/run` on a clean clone of commit ab1bb6d, with an empty HOME), which ran `signoff run` on both configurations. An earlier run on commit 685e275, whose circuits are the same, gave the same figures. Corners are tt (1.80 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 105 C), sf (1.62 V, 105 C) and fs (1.98 V, -40 C).
 
 In the whole-macro benches (read, pattern, power and standby) all 16 columns are the extracted layout of the drawn column, with capacitance only, and the rest of the macro is simulated from the schematics with estimated wire loads. Each run's netlist says so ("column, extracted by Magic"), although the sign-off table of `signoff/sram.toml` labels these rows "schematic", because the rest of the macro is. The bitcell and sense-amplifier rows are judged on the schematic, as the specification asks.
 
@@ -78,24 +78,24 @@ The runs outside CI are `make weakest-cell` and `make crossings` (`JOBS` sets th
 
 ## Run time
 
-Each figure is the CPU time of the ngspice runs of one bench or fault in the CI run of 2026-12-25 on commit 685e275 (from each run's deck and log times), on an 8-core machine with 8 runs at once. A whole-macro run spends one to four minutes setting up the kit's device models before its transient starts, which is most of a read run.
+Each figure is the CPU time of the ngspice runs of one bench or fault in the CI run of 2026-12-25 on commit ab1bb6d (from each run's deck and log times), on an 8-core machine with 8 runs at once. A whole-macro run spends one to four minutes setting up the kit's device models before its transient starts, which is most of a read run.
 
 | Configuration | Bench or check | Runs | CPU-minutes |
 |---|---|---|---|
-| sram | pattern, 5 corners at 100 MHz and tt at 200 MHz | 6 | 87.0 |
-| sram | read | 5 | 10.8 |
-| sram | sense_offset | 150 | 10.5 |
-| sram | snm | 150 | 1.2 |
-| sram | write_trip | 150 | 0.7 |
-| sram | power | 1 | 6.6 |
-| sram | standby | 1 | 3.6 |
+| sram | pattern, 5 corners at 100 MHz and tt at 200 MHz | 6 | 108.3 |
+| sram | read | 5 | 12.7 |
+| sram | sense_offset | 150 | 12.5 |
+| sram | snm | 150 | 1.7 |
+| sram | write_trip | 150 | 0.8 |
+| sram | power | 1 | 7.9 |
+| sram | standby | 1 | 4.4 |
 | sram | cell_leakage | 1 | 0.0 |
-| sram | fault `narrow_wordline_pullup` (read) | 5 | 12.0 |
-| sram | fault `half_decoder` (read) | 5 | 11.6 |
-| column | read | 5 | 10.4 |
+| sram | fault `narrow_wordline_pullup` (read) | 5 | 9.0 |
+| sram | fault `half_decoder` (read) | 5 | 9.0 |
+| column | read | 5 | 12.5 |
 | column | drc, lvs, pex and the layout fault | | 0.2 |
 
-The whole of `.ci/run` took 35.8 minutes of wall time and 156 CPU-minutes (user and system time of all its processes), against an aim of 30 minutes. The spec check of `signoff/sram.toml` took 31 minutes of it, and its faults 5. From its CPU time, the same run is estimated at about 80 minutes on a 2-core machine, under the 120-minute limit. The `signoff` target bounds the runs at once by memory as well as by cores, because a whole-macro run on the extracted column holds about 2.3 GB (design failure note Sign-off runs killed for memory). Outside CI, `make weakest-cell` takes about 59 CPU-minutes and `make crossings` about 15.
+The whole of `.ci/run` took 37.0 minutes of wall time and 181 CPU-minutes (user and system time of all its processes), against an aim of 30 minutes. The spec check of `signoff/sram.toml` took 33 minutes of it, and its faults 4. The run on commit 685e275 took 35.8 minutes and 156 CPU-minutes, most of the difference in the pattern runs (87 CPU-minutes there). From its CPU time, the same run is estimated at about 90 minutes on a 2-core machine, under the 120-minute limit but with little room, so the pattern runs are the first place to cut. The `signoff` target bounds the runs at once by memory as well as by cores, because a whole-macro run on the extracted column holds about 2.3 GB (design failure note Sign-off runs killed for memory). Outside CI, `make weakest-cell` takes about 59 CPU-minutes and `make crossings` about 20.
 
 ## Layout of the repository
 
