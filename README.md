@@ -46,7 +46,7 @@ In the whole-macro benches (read, pattern, power and standby) all 16 columns are
 | Split against the offset budget (mV, own row) | at least 150 | extracted column | 528 | 391 | 708 | 513 | 583 |
 | Leakage of one cell (nA, own row) | at most 3.9 at ff | schematic | | | 0.129 | | |
 
-Every binding row is met at every corner. The same benches on the schematic column, which carries no bitline wire load (`signoff sim signoff/sram.toml read pattern power standby --schematic`, outside CI, on the circuits of commit ab1bb6d), give a split of 1.42 V (ss) to 1.65 V (ff), an access of 1.05 ns (ff) to 1.91 ns (ss), 0.495 mW and 5.54 uA, so the drawn column's wiring and junctions take about two thirds of the split and 0.1 ns of access. The standby stretch row is missed, and its two recorded attempts are given in the design notes under Standby leakage, Attempts. The column configuration (`signoff/column.toml`) ended SIGNOFF PASS with zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match of 122 devices and 25 ports, and its split row met at every corner. Its read bench differs from the macro's only in that the kit's standard cells of the bench and input latches are extracted from the kit's layouts there, which moves the split by -9% (fs) to +6% (ss). The three planted faults were caught: `narrow_wordline_pullup` by `bitline_split`, `half_decoder` by `read_wordline` and the layout fault `missing_bitline_contact` by LVS. The model and the self-test controller are not built yet, and their rows stand in `signoff/pending`, so `signoff/sram.toml` ends SIGNOFF OPEN.
+Every binding row is met at every corner. The same benches on the schematic column, which carries no bitline wire load (`signoff sim signoff/sram.toml read pattern power standby --schematic`, outside CI, on the circuits of commit ab1bb6d), give a split of 1.42 V (ss) to 1.65 V (ff), an access of 1.05 ns (ff) to 1.91 ns (ss), 0.495 mW and 5.54 uA, so the drawn column's wiring and junctions take two thirds to three quarters of the split and about 0.1 ns of access. The standby stretch row is missed, and its two recorded attempts are given in the design notes under Standby leakage, Attempts. The column configuration (`signoff/column.toml`) ended SIGNOFF PASS with zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match of 122 devices and 25 ports, and its split row met at every corner. Its read bench differs from the macro's only in that the kit's standard cells of the bench and input latches are extracted from the kit's layouts there, which moves the split by -9% (fs) to +6% (ss). The three planted faults were caught: `narrow_wordline_pullup` by `bitline_split`, `half_decoder` by `read_wordline` and the layout fault `missing_bitline_contact` by LVS. The model and the self-test controller are not built yet, and their rows stand in `signoff/pending`, so `signoff/sram.toml` ends SIGNOFF OPEN.
 
 Runs outside CI are recorded in the design notes under Corners, crossings and the weakest cell (30 mismatch samples of the read at sf, least split 347 mV and no read error, and the crossings of the specification's ranges, where every block works and every row holds).
 
