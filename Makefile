@@ -7,12 +7,13 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 ARRAY := spice/column.spice spice/row_decoder.spice spice/sram16x16.spice
 PROGRAMS := pattern power standby
 STIMULUS := $(PROGRAMS:%=benches/%_stimulus.sp)
+MODEL_DECK := benches/model_timing.sp
 
 JOBS ?= 4
 
 .PHONY: all netlists array stimulus check-generated unit signoff test clean weakest-cell crossings layout plot-layout
 
-all: netlists array stimulus
+all: netlists array stimulus $(MODEL_DECK)
 
 netlists: $(NETLISTS)
 
@@ -32,12 +33,17 @@ stimulus: $(STIMULUS)
 benches/%_stimulus.sp: scripts/gen_stimulus.tcl
 	tclsh scripts/gen_stimulus.tcl $* $@
 
+$(MODEL_DECK): scripts/gen_model.tcl
+	tclsh scripts/gen_model.tcl $@
+
 # committed generated files must equal a fresh run of their generators
 check-generated:
 	@mkdir -p build/array build/stimulus
 	tclsh scripts/gen_array.tcl build/array
 	@for f in $(notdir $(ARRAY)); do cmp spice/$$f build/array/$$f || exit 1; done
 	@for p in $(PROGRAMS); do tclsh scripts/gen_stimulus.tcl $$p build/stimulus/$${p}_stimulus.sp && cmp benches/$${p}_stimulus.sp build/stimulus/$${p}_stimulus.sp || exit 1; done
+	tclsh scripts/gen_model.tcl build/stimulus/model_timing.sp
+	cmp $(MODEL_DECK) build/stimulus/model_timing.sp
 
 unit:
 	$(PYTHON) -m pytest -q tests

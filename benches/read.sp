@@ -53,6 +53,11 @@ save v(clk) v(xdut.sae) v(xdut.phi2)
 let stop = first_rise + 5*period + 0.2n
 tran 50p $&stop 0 100p
 
+* column 0 and the wordline of word 10, for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata read_waves.txt v(clk) v(xdut.wl10) v(xdut.xcol0.bl) v(xdut.xcol0.blb) v(xdut.sae) v(q0)
+
 * address and expected word of each cycle
 compose address values 5 10 5 10 5
 compose expected values 0 1 0 1 0
