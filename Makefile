@@ -11,7 +11,7 @@ MODEL_DECK := benches/model_timing.sp
 
 JOBS ?= 4
 
-.PHONY: all netlists array stimulus check-generated unit signoff test clean weakest-cell crossings layout plot-layout
+.PHONY: all netlists array stimulus check-generated unit signoff test clean weakest-cell crossings layout plot-layout datasheet-plots
 
 all: netlists array stimulus $(MODEL_DECK)
 
@@ -80,6 +80,14 @@ plot-layout: doc/column_layout.png
 
 doc/column_layout.png: scripts/plot_column.py build/layout/column.gds
 	$${PYTHON_EXE:-$(PYTHON)} $< build/layout/column.gds $@
+
+# the datasheet's curves, from a read and a butterfly at tt and the offset samples of every corner
+datasheet-plots: netlists array layout
+	rm -rf build/datasheet
+	signoff sim signoff/sram.toml read --corner tt --out build/datasheet/read
+	signoff sim signoff/sram.toml snm --corner tt --samples 0 --out build/datasheet/snm
+	signoff sim signoff/sram.toml sense_offset -j $(JOBS) --out build/datasheet/sense_offset
+	$(PYTHON) scripts/plot_datasheet.py build/datasheet doc
 
 # runs outside CI, recorded in the design notes
 

@@ -115,7 +115,7 @@ Review of the layout, model and controller plan
      - The controller's testbench planted memory faults with ``force`` on the model's array, which Icarus refuses for a word of a variable array and which can't model a transition or coupling fault. The testbench also had no parameter file, so every read returned an unknown word and a clean memory failed.
      - high
      - Memory faults are planted by rewriting array bits from a process of the testbench just after the model's write, and the model reads a typical parameter set kept in ``tests/cases/``.
-     - *to come*: ``bist_bench`` row and the logic fault, with the model and the controller
+     - ``bist_bench`` (every planted memory fault reported at its address), ``bist_reset``, and the logic fault ``down_elements_upwards``, caught by ``bist_bench``
    * - B2
      - A configuration of the column that stood on limits of its own could have its split row eased.
      - medium
@@ -124,8 +124,8 @@ Review of the layout, model and controller plan
    * - B3
      - A model fault that fired SAE from PHI2 ahead of the chain put SAE ahead of the wordline at ss, so the model's split went negative and the transistor read found no Q edge. The model bench then failed instead of catching the fault.
      - medium
-     - The model fault must leave both reads resolving, for example a Q buffer drawn at ten times its length.
-     - *to come*: the model fault, with the model
+     - The model fault must leave both reads resolving. A Q buffer at ten times its length slowed the read at ss only to 3.34 ns, under the 4.0 ns row, so the fault is the SAE driver of the sense timer drawn at ten times its length, which gives 4.92 ns in the model and 4.88 ns on the transistors at ss, both reads resolving.
+     - fault ``long_sense_enable_driver``, caught by the project's ``model_access`` row on ``model.access_ns``
    * - B4
      - With the model, the drawn column and the model fault, CI holds about 33 whole-macro transients, 160 to 280 CPU-minutes, and a critical path of 22 to 32 minutes when the two configurations run in turn.
      - medium

@@ -1,5 +1,5 @@
-import csv
 import os
+import re
 import sys
 
 import matplotlib
@@ -46,6 +46,7 @@ save(figure, "datasheet_read.png")
 
 # butterfly curve at tt with its noise margin
 snm = os.path.join(runs, "snm", "spec", "snm", "tt")
+# the nominal cell, without mismatch
 q_of_qb = load_sweep(os.path.join(snm, "snm_qb_forced.txt"), "v(xdut.qb)", "v(xdut.q)")
 qb_of_q = load_sweep(os.path.join(snm, "snm_q_forced.txt"), "v(xdut.q)", "v(xdut.qb)")
 margin = read_snm(q_of_qb, qb_of_q)
@@ -60,15 +61,20 @@ axis.legend(fontsize=8)
 axis.grid(alpha=0.3)
 save(figure, "datasheet_butterfly.png")
 
-# offset histogram, 30 fixed-seed samples at each corner
-values = os.path.join(runs, "sense_offset", "spec", "values.csv")
+# offset histogram, from the fixed-seed samples of every corner
+samples_root = os.path.join(runs, "sense_offset", "spec", "sense_offset")
 offsets = {}
-with open(values) as handle:
-    for row in csv.DictReader(handle):
-        if row.get("figure") == "sense_offset.offset_mv":
-            offsets.setdefault(row["corner"], []).append(float(row["value"]))
+for folder in sorted(os.listdir(samples_root)):
+    corner, _, sample = folder.partition("_sample_")
+    if not sample:
+        continue
+    with open(os.path.join(samples_root, folder, "run.log")) as handle:
+        found = re.findall(r"^offset_mv = (\S+)", handle.read(), re.MULTILINE)
+    if len(found) != 1:
+        raise SystemExit(f"{folder}: {len(found)} offset lines in run.log")
+    offsets.setdefault(corner, []).append(float(found[0]))
 if not offsets:
-    raise SystemExit(f"{values}: no sense_offset.offset_mv rows")
+    raise SystemExit(f"{samples_root}: no samples")
 figure, axis = plt.subplots(figsize=size)
 bins = np.linspace(-25, 25, 26)
 for corner in sorted(offsets):
