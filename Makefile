@@ -51,18 +51,19 @@ unit:
 # Both configurations run side by side, and the target fails when either of
 # them ends SIGNOFF FAIL or can't be read. A whole-macro ngspice run on the
 # extracted column holds about 2.3 GB, so the runs at once are bounded by
-# memory (3 GB each) as well as by cores. The column takes a quarter of the
-# cores and at least one, and the macro keeps every core, because the column's
-# runs end early and a 2-core machine would otherwise run the macro on one.
+# memory (3 GB each) as well as by cores. The column's five reads take one
+# core. The macro takes half the cores from four cores up, and every core
+# below that, because a read at tt spent 193 s with four to six whole-macro
+# runs beside it against 82 s with one, most of it in setting up the kit's
+# device models.
 signoff: netlists check-generated layout
 	@mkdir -p build
 	cores=$$(nproc); runs=$$(awk '/MemAvailable/ {print int($$2 / 3000000)}' /proc/meminfo); \
 	[ $$runs -ge 2 ] || runs=2; \
-	column_jobs=$$(( cores / 4 > 0 ? cores / 4 : 1 )); \
-	sram_jobs=$$(( runs - column_jobs < cores ? runs - column_jobs : cores )); \
-	[ $$sram_jobs -ge 1 ] || sram_jobs=1; \
-	echo "signoff runs: $$sram_jobs for sram, $$column_jobs for column"; \
-	signoff run -j $$column_jobs signoff/column.toml > build/signoff_column.log 2>&1 & column=$$!; \
+	share=$$(( cores >= 4 ? cores / 2 : cores )); \
+	sram_jobs=$$(( runs - 1 < share ? runs - 1 : share )); \
+	echo "signoff runs: $$sram_jobs for sram, 1 for column"; \
+	signoff run -j 1 signoff/column.toml > build/signoff_column.log 2>&1 & column=$$!; \
 	signoff run -j $$sram_jobs signoff/sram.toml; sram=$$?; \
 	wait $$column; column_status=$$?; \
 	cat build/signoff_column.log; \

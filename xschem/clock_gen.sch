@@ -17,12 +17,12 @@ C {lab_pin.sym} 20 190 0 0 {name=l6 lab=vss}
 C {lab_pin.sym} -20 160 0 1 {name=l7 lab=clk}
 C {lab_pin.sym} 20 160 0 0 {name=l8 lab=vss}
 T {} 60 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 320 0 0 {name=M2p W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 320 0 0 {name=M2p W=6 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 290 0 0 {name=l9 lab=vdd}
 C {lab_pin.sym} 20 350 0 0 {name=l10 lab=clkd}
 C {lab_pin.sym} -20 320 0 1 {name=l11 lab=clkb}
 C {lab_pin.sym} 20 320 0 0 {name=l12 lab=vdd}
-T {drives both nor gates and latch nor} 60 300 0 0 0.2 0.2 {}
+T {drives both nor gates and latch nor, hvt at 1.5x} 60 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 480 0 0 {name=M2n W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 450 0 0 {name=l13 lab=clkd}
 C {lab_pin.sym} 20 510 0 0 {name=l14 lab=vss}
@@ -42,12 +42,12 @@ C {lab_pin.sym} 320 190 0 0 {name=l22 lab=phi1_raw}
 C {lab_pin.sym} 280 160 0 1 {name=l23 lab=phi2_delayed}
 C {lab_pin.sym} 320 160 0 0 {name=l24 lab=vdd}
 T {stacked pull-up, 3x for rise} 360 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 320 0 0 {name=M3na W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 320 0 0 {name=M3na W=1.3 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 290 0 0 {name=l25 lab=phi1_raw}
 C {lab_pin.sym} 320 350 0 0 {name=l26 lab=vss}
 C {lab_pin.sym} 280 320 0 1 {name=l27 lab=clkd}
 C {lab_pin.sym} 320 320 0 0 {name=l28 lab=vss}
-T {} 360 300 0 0 0.2 0.2 {}
+T {wider for the hvt load} 360 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 480 0 0 {name=M3nb W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 450 0 0 {name=l29 lab=phi1_raw}
 C {lab_pin.sym} 320 510 0 0 {name=l30 lab=vss}
@@ -80,12 +80,12 @@ C {lab_pin.sym} 580 480 0 1 {name=l47 lab=phi1_delayed}
 C {lab_pin.sym} 620 480 0 0 {name=l48 lab=vss}
 T {} 660 460 0 0 0.2 0.2 {}
 T {phi1 delay} 840 -80 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=M5ap W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 900 0 0 0 {name=M5ap W=1.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 0 {name=l49 lab=vdd}
 C {lab_pin.sym} 920 30 0 0 {name=l50 lab=phi1_delay1}
 C {lab_pin.sym} 880 0 0 1 {name=l51 lab=phi1_raw}
 C {lab_pin.sym} 920 0 0 0 {name=l52 lab=vdd}
-T {gap delay, covers the pchb rise at fs} 960 -20 0 0 0.2 0.2 {}
+T {gap delay, covers the pchb rise at fs, hvt at 1.5x keeps it} 960 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 160 0 0 {name=M5an W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 130 0 0 {name=l53 lab=phi1_delay1}
 C {lab_pin.sym} 920 190 0 0 {name=l54 lab=vss}
@@ -98,18 +98,18 @@ C {lab_pin.sym} 920 350 0 0 {name=l58 lab=phi1_delay2}
 C {lab_pin.sym} 880 320 0 1 {name=l59 lab=phi1_delay1}
 C {lab_pin.sym} 920 320 0 0 {name=l60 lab=vdd}
 T {} 960 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 480 0 0 {name=M5bn W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 480 0 0 {name=M5bn W=0.65 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 450 0 0 {name=l61 lab=phi1_delay2}
 C {lab_pin.sym} 920 510 0 0 {name=l62 lab=vss}
 C {lab_pin.sym} 880 480 0 1 {name=l63 lab=phi1_delay1}
 C {lab_pin.sym} 920 480 0 0 {name=l64 lab=vss}
-T {} 960 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 640 0 0 {name=M5cp W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {wider for the hvt load} 960 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 900 640 0 0 {name=M5cp W=1.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 920 610 0 0 {name=l65 lab=vdd}
 C {lab_pin.sym} 920 670 0 0 {name=l66 lab=phi1_delay3}
 C {lab_pin.sym} 880 640 0 1 {name=l67 lab=phi1_delay2}
 C {lab_pin.sym} 920 640 0 0 {name=l68 lab=vdd}
-T {} 960 620 0 0 0.2 0.2 {}
+T {hvt at 1.5x like the first stage} 960 620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 800 0 0 {name=M5cn W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 770 0 0 {name=l69 lab=phi1_delay3}
 C {lab_pin.sym} 920 830 0 0 {name=l70 lab=vss}
@@ -141,12 +141,12 @@ C {lab_pin.sym} 1220 190 0 0 {name=l86 lab=vss}
 C {lab_pin.sym} 1180 160 0 1 {name=l87 lab=phi2_raw}
 C {lab_pin.sym} 1220 160 0 0 {name=l88 lab=vss}
 T {} 1260 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 320 0 0 {name=M6bp W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 320 0 0 {name=M6bp W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 1220 290 0 0 {name=l89 lab=vdd}
 C {lab_pin.sym} 1220 350 0 0 {name=l90 lab=phi2_delay2}
 C {lab_pin.sym} 1180 320 0 1 {name=l91 lab=phi2_delay1}
 C {lab_pin.sym} 1220 320 0 0 {name=l92 lab=vdd}
-T {} 1260 300 0 0 0.2 0.2 {}
+T {hvt at 1x, nothing waits for this rise} 1260 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 480 0 0 {name=M6bn W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 450 0 0 {name=l93 lab=phi2_delay2}
 C {lab_pin.sym} 1220 510 0 0 {name=l94 lab=vss}
@@ -165,12 +165,12 @@ C {lab_pin.sym} 1220 830 0 0 {name=l102 lab=vss}
 C {lab_pin.sym} 1180 800 0 1 {name=l103 lab=phi2_delay2}
 C {lab_pin.sym} 1220 800 0 0 {name=l104 lab=vss}
 T {} 1260 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 960 0 0 {name=M6dp W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 960 0 0 {name=M6dp W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 1220 930 0 0 {name=l105 lab=vdd}
 C {lab_pin.sym} 1220 990 0 0 {name=l106 lab=phi2_delayed}
 C {lab_pin.sym} 1180 960 0 1 {name=l107 lab=phi2_delay3}
 C {lab_pin.sym} 1220 960 0 0 {name=l108 lab=vdd}
-T {} 1260 940 0 0 0.2 0.2 {}
+T {hvt at 1x, nothing waits for this rise} 1260 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1120 0 0 {name=M6dn W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 1090 0 0 {name=l109 lab=phi2_delayed}
 C {lab_pin.sym} 1220 1150 0 0 {name=l110 lab=vss}
@@ -178,12 +178,12 @@ C {lab_pin.sym} 1180 1120 0 1 {name=l111 lab=phi2_delay3}
 C {lab_pin.sym} 1220 1120 0 0 {name=l112 lab=vss}
 T {} 1260 1100 0 0 0.2 0.2 {}
 T {phi1 and pchb buffers} 1440 -80 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=M9p W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1500 0 0 0 {name=M9p W=3 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 0 {name=l113 lab=vdd}
 C {lab_pin.sym} 1520 30 0 0 {name=l114 lab=phi1b}
 C {lab_pin.sym} 1480 0 0 1 {name=l115 lab=phi1_raw}
 C {lab_pin.sym} 1520 0 0 0 {name=l116 lab=vdd}
-T {drives phi1 buffer and latch nor} 1560 -20 0 0 0.2 0.2 {}
+T {drives phi1 buffer and latch nor, hvt at 1.5x} 1560 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 160 0 0 {name=M9n W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 130 0 0 {name=l117 lab=phi1b}
 C {lab_pin.sym} 1520 190 0 0 {name=l118 lab=vss}
@@ -196,18 +196,18 @@ C {lab_pin.sym} 1520 350 0 0 {name=l122 lab=phi1}
 C {lab_pin.sym} 1480 320 0 1 {name=l123 lab=phi1b}
 C {lab_pin.sym} 1520 320 0 0 {name=l124 lab=vdd}
 T {fanout about 4 into pchb driver} 1560 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 480 0 0 {name=M10n W=1.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 480 0 0 {name=M10n W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 450 0 0 {name=l125 lab=phi1}
 C {lab_pin.sym} 1520 510 0 0 {name=l126 lab=vss}
 C {lab_pin.sym} 1480 480 0 1 {name=l127 lab=phi1b}
 C {lab_pin.sym} 1520 480 0 0 {name=l128 lab=vss}
-T {} 1560 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 640 0 0 {name=M11p W=12 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {wider for the hvt pchb driver} 1560 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1500 640 0 0 {name=M11p W=18 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 1520 610 0 0 {name=l129 lab=vdd}
 C {lab_pin.sym} 1520 670 0 0 {name=l130 lab=pchb}
 C {lab_pin.sym} 1480 640 0 1 {name=l131 lab=phi1}
 C {lab_pin.sym} 1520 640 0 0 {name=l132 lab=vdd}
-T {48 precharge gates and the wire} 1560 620 0 0 0.2 0.2 {}
+T {48 precharge gates and the wire, hvt with 1.5x width keeps the svt drive} 1560 620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 800 0 0 {name=M11n W=6 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 770 0 0 {name=l133 lab=pchb}
 C {lab_pin.sym} 1520 830 0 0 {name=l134 lab=vss}
@@ -240,24 +240,24 @@ C {lab_pin.sym} 1780 480 0 1 {name=l151 lab=phi1b}
 C {lab_pin.sym} 1820 480 0 0 {name=l152 lab=vss}
 T {} 1860 460 0 0 0.2 0.2 {}
 T {phi2 buffers} 2040 -80 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 0 0 0 {name=M13p W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 0 0 0 {name=M13p W=2.6 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 -30 0 0 {name=l153 lab=vdd}
 C {lab_pin.sym} 2120 30 0 0 {name=l154 lab=phi2b}
 C {lab_pin.sym} 2080 0 0 1 {name=l155 lab=phi2_raw}
 C {lab_pin.sym} 2120 0 0 0 {name=l156 lab=vdd}
-T {first stage of the phi2 buffer} 2160 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 160 0 0 {name=M13n W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {first stage of the phi2 buffer, sized for the hvt driver} 2160 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 160 0 0 {name=M13n W=1.3 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 130 0 0 {name=l157 lab=phi2b}
 C {lab_pin.sym} 2120 190 0 0 {name=l158 lab=vss}
 C {lab_pin.sym} 2080 160 0 1 {name=l159 lab=phi2_raw}
 C {lab_pin.sym} 2120 160 0 0 {name=l160 lab=vss}
-T {} 2160 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 320 0 0 {name=M14p W=8 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {sized for the hvt driver} 2160 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2100 320 0 0 {name=M14p W=12 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 2120 290 0 0 {name=l161 lab=vdd}
 C {lab_pin.sym} 2120 350 0 0 {name=l162 lab=phi2}
 C {lab_pin.sym} 2080 320 0 1 {name=l163 lab=phi2b}
 C {lab_pin.sym} 2120 320 0 0 {name=l164 lab=vdd}
-T {16 nand3 inputs, sense timer, wire} 2160 300 0 0 0.2 0.2 {}
+T {16 nand3 inputs, sense timer, wire, hvt at 1.5x} 2160 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 480 0 0 {name=M14n W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 450 0 0 {name=l165 lab=phi2}
 C {lab_pin.sym} 2120 510 0 0 {name=l166 lab=vss}
