@@ -1,12 +1,14 @@
 Standby leakage
 ===============
 
-With the clock stopped low, PHI1 is high, the bitlines are held at VDD by the precharge devices, the isolation devices are on, and both sense nodes of every column sit at VDD. The standby bench writes the checkerboard to every word, reads word 0, stops the clock and averages the supply current of the macro alone over the last 20 ns of a 60 ns quiet window. The stretch row holds that current to 2 uA at ff, 1.98 V and 105 C. Its budget gives the periphery 1 uA and each of the 256 cells 3.9 nA.
+With the clock stopped low, PHI1 is high, the bitlines are held at VDD by the precharge devices, the isolation devices are on, and both sense nodes of every column sit at VDD. The standby bench writes the checkerboard to every word, reads word 0, stops the clock and averages the supply current of the macro alone over the last 20 ns of a 60 ns quiet window. The stretch row holds that current to 2 uA at ff, 1.98 V and 105 C, and the macro draws about 0.2 uA there. Its budget gives the periphery 1 uA and each of the 256 cells 3.9 nA.
 
 At ff and 105 C a ``pfet_01v8`` at L = 0.15 um that is off with its drain low leaks about 107 nA for each um of width, and about 0.42 nA/um at L = 0.2 um. Off PMOS at minimum length are therefore where the current goes.
 
 Attempts
 --------
+
+The row is met since the third attempt. Figures of attempts 3 to 5 are from single-corner runs of the standby, read and power benches on the extracted column, outside CI, and the final figure is from the CI run named in the datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -27,6 +29,23 @@ Attempts
      - 5.62 uA on the schematic column, from 8.00 uA, and 5.55 uA on the extracted column (CI run of 2026-12-25 on commit ab1bb6d)
      - read access at ss 1.829 ns against 1.803 ns; offset sigma at tt 5.69 mV against 5.72 mV
      - ``standby`` at ff, ``read`` at ss and ``sense_offset`` at tt, each on the schematic column before and after the change
+   * - 3
+     - Every PMOS of ``clock_gen`` and ``sense_timer`` that is off with its full drain voltage in standby goes to ``pfet_01v8_hvt`` at 1.5 times its width (M2p, M5ap, M5cp, M9p, M11p and M14p of the clock generator, M12p, M13pa, M13pb and M14p of the sense timer), and M6bp and M6dp at their width, because no edge waits for their rise.
+     - 0.202 uA
+     - read access at ss 2.045 ns against 2.011 ns; power at tt 0.647 mW against 0.623 mW
+     - ``standby`` at ff, ``read`` at ss, ``power`` at tt
+   * - 4
+     - As attempt 3 with the hvt devices at their old widths, to see what the wider devices buy.
+     - 0.200 uA
+     - read access at ss 2.226 ns; power at tt 0.648 mW
+     - as attempt 3
+   * - 5
+     - Attempt 3, with the stages that drive the wider devices widened by 1.2 to 1.33 times (M3na, M5bn, M10n, M13n and M13p of the clock generator, M10na to M10nc, M11pa, M11pb, M11na and M11nb of the sense timer). None of them is off with a full drain voltage in standby.
+     - 0.201 uA
+     - read access at ss 2.029 ns, 0.018 ns more; power at tt 0.629 mW; pattern at fs without error, precharge ahead of the wordline by 0.201 ns
+     - ``standby`` at ff, ``read`` at ss, sf and fs, ``power`` at tt, ``pattern`` at fs
+
+Attempt 5 is the design. The kit's ``pfet_01v8_hvt`` gives about 0.67 of the on-current of ``pfet_01v8`` at ss, 0.70 at sf and 0.73 at tt for the same size, from one-off operating-point decks outside the project's benches, so a width of 1.5 times keeps the drive where an edge is timed. At ff and 105 C it leaks 0.03 to 0.3 nA for each um of width, against 89 to 107 nA/um for ``pfet_01v8`` at L = 0.15 um. Long or stacked NMOS drivers were not tried, because the off NMOS of both blocks add up to under 5 nA.
 
 Pull-up length of the cell
 --------------------------
@@ -52,4 +71,31 @@ The cell holds a one with its wordline low and both bitlines at the supply. Its 
 Where the rest goes
 -------------------
 
-A standby run with split supplies, made with the first sense timer on the schematic, put 2.82 uA in ``clock_gen`` and 2.60 uA in ``sense_timer``, whose large drivers are at minimum length, and 2.48 uA in the columns, almost all of it in the sense output pull-ups of attempt 2. The clock generator and the sense timer are the next levers, with ``pfet_01v8_hvt`` or longer channels for the PMOS that are off in standby and long or stacked NMOS drivers.
+A copy of the standby run of attempt 5 with a 0 V source in the supply of each block (outside the project's benches) split the 0.201 uA as below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Before attempt 3 (uA)
+     - Attempt 5 (uA)
+   * - ``clock_gen``
+     - 2.762
+     - 0.003
+   * - ``sense_timer``
+     - 2.593
+     - 0.002
+   * - 21 input latches
+     - 0.016
+     - 0.016
+   * - 16 columns
+     - 0.134
+     - 0.132
+   * - 16 output latches
+     - 0.037
+     - 0.036
+   * - predecoders and wordline drivers
+     - 0.011
+     - 0.012
+
+The columns hold most of what is left, 33 nA of it in the 256 cells. The output latches' share is partly not steady leakage, because the nodes between their two off NMOS are still settling in the 20 ns that the bench averages. A lone latch drew 3.6 to 4.6 nA in that window and 0.9 to 1.1 nA after 2 us.

@@ -72,7 +72,12 @@ Draw the column and check it alone (DRC, LVS and extraction):
 
     make layout && signoff run signoff/column.toml --only drc,lvs,pex
 
-The runs outside CI are `make weakest-cell` and `make crossings` (`JOBS` sets the cores, 4 by default).
+The runs outside CI are `make weakest-cell` and `make crossings` (`JOBS` sets the cores, 4 by default). `make datasheet-plots` runs a read and a butterfly at tt and the offset samples of every corner, and draws the datasheet's plots with matplotlib, which `.ci/run` does not install (`python3 -m pip install matplotlib`). The datasheet's table of figures is written from the sign-off values of a CI run by `python3 scripts/figure_table.py RUN doc/figures.rst build/signoff/sram/spec/values.csv build/signoff/column/spec/values.csv`.
+
+Run the model's read against the transistors at one corner, or the controller's testbench and reset test:
+
+    signoff sim signoff/sram.toml model --corner ss
+    tclsh tb/run.tcl bench && tclsh tb/run.tcl reset
 
 `.ci/run` installs what the tests need and runs `make test` from an empty HOME.
 
@@ -103,11 +108,15 @@ The whole of `.ci/run` took 37.0 minutes of wall time and 181 CPU-minutes (user 
 |---|---|
 | `xschem` | leaf cells as xschem schematics |
 | `spice` | column, row decoder and macro netlists, typed out by `scripts/gen_array.tcl` |
-| `benches` | ngspice decks, and their input sources typed out by `scripts/gen_stimulus.tcl` |
+| `benches` | ngspice decks, their input sources typed out by `scripts/gen_stimulus.tcl`, the model's block run typed out by `scripts/gen_model.tcl`, and the model bench `benches/model.tcl` |
 | `measure` | read-SNM and write-trip measurements in Python |
 | `layout` | Magic script of the drawn column |
+| `model` | real-number SystemVerilog model of the macro and its read testbench |
+| `rtl` | March C- self-test controller |
+| `tb` | the controller's testbench, reset test and their runner |
+| `flow` | the controller's OpenROAD flow settings, constraints and run script |
 | `signoff` | sign-off configurations of the macro and the column, the specification's locked limits and the pending list |
 | `trials` | a configuration outside CI for the passives crossing |
-| `scripts` | generators of the array netlists and stimulus, and the layout plot |
-| `tests` | unit tests of the measurements and the planted faults |
-| `doc` | design review, notes on corners and standby leakage, notes on design failures, and the column plot |
+| `scripts` | generators of the array netlists, stimulus and model block run, and the plot and figure-table scripts of the datasheet |
+| `tests` | unit tests of the measurements, the planted faults and the model's typical parameters |
+| `doc` | datasheet, controller reference, design review, notes on corners and standby leakage, notes on design failures, and the plots |
