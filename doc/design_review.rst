@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was broken by working concrete cases through it before any circuit was drawn. Each finding below changed the plan, and the last column names the run in this project that covers it. Findings marked *to come* are held by parts that are not built yet, and stand on the pending list (``signoff/pending``).
+The plan was broken by working concrete cases through it before any circuit was drawn. Each finding below changed the plan, and the last column names the run in this project that covers it.
 
 Plan review
 -----------
@@ -64,7 +64,7 @@ Plan review
      - A sigma from 30 samples can read 1.21 times low at 90% confidence, so a measured 15 mV allows 18 mV.
      - low
      - 10 mV design target for the offset sigma.
-     - ``sense_offset_sigma`` row, compared with the target in the datasheet (*to come* at every corner)
+     - ``sense_offset_sigma`` row, compared with the 10 mV design target at every corner in the datasheet, under Sense offset
    * - 11
      - The CI run time was not tallied, and whole-macro transients dominate it.
      - medium

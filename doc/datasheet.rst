@@ -1,0 +1,183 @@
+wolken-bank datasheet
+=====================
+
+wolken-bank is a 16-word by 16-bit synchronous single-port SRAM macro on SKY130 for supplies of 1.62 to 1.98 V and temperatures of -40 to 105 C. A rising edge of CLK starts an access that writes or reads one word, and Q holds the last word read until the next read. The bitlines are sensed by an isolated latch-type sense amplifier, fired by a sense enable that an inverter chain delays from the access phase. There is no trim, and every offset figure is untrimmed.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - CLK
+     - in
+     - clock, the rising edge starts an access
+   * - WE
+     - in
+     - write enable, high for a write, captured with A and D
+   * - A[3:0]
+     - in
+     - word address
+   * - D[15:0]
+     - in
+     - write data
+   * - Q[15:0]
+     - out
+     - read data, held from one read to the next and through writes, rated for four ``sky130_fd_sc_hd__inv_1`` loads
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V
+
+Operation
+---------
+
+While CLK is low the bitlines are precharged to VDD and the input latches are transparent, so the address is decoded ahead of the access. The rising edge of CLK closes the latches and ends the precharge, and after a non-overlap gap PHI2 raises the addressed wordline. In a read, SAE fires the 16 sense amplifiers once the bitline split has grown past the offset budget, and the output latches take the new word. In a write, the write drivers drive the bitlines for the whole of PHI2 while the sense amplifiers stay isolated. The falling edge of CLK ends PHI2 and the wordline before the next precharge starts and the latches open again.
+
+.. code-block:: text
+
+   CLK     ____/~~~~~~~~~~~~~~~~~~~~\____________________/~~~~~~~~
+   A, WE, D ==X=======valid=======X======================X==next==
+                <-setup->|<-hold->
+   PCHB    ~~~~~\_____________________________/~~~~~~~~~~~~~~~~~~~~
+   PHI2    _________/~~~~~~~~~~~~~~~~~~~~~\_________________________
+   WL      __________/~~~~~~~~~~~~~~~~~~~~~\________________________
+   SAE     _____________/~~~~~~~~~~~~~~~~~~\________________________
+   Q       ==old===========X=====new word==========================
+                |<-- read access -->|
+
+Setup and hold
+--------------
+
+A, WE and D must be stable from 0.5 ns before the rising edge of CLK to 0.3 ns after it, at the pins. The pattern bench changes the inputs at exactly these times, every address bit, WE and data bit meeting both edges, and writes and reads the checkerboard and its inverse without error at all five corners (``pattern_typical`` and ``pattern`` in the table of figures). The bench places its edges by the delay of its ``sky130_fd_sc_hd__buf_2`` drivers at tt (0.13 ns), so at the slow corners the applied setup is a little shorter and the applied hold a little longer than these figures.
+
+Figures
+-------
+
+Every row of ``signoff/sram.toml`` and ``signoff/column.toml`` is listed below with its figure at each corner and where the figure comes from. The corners are tt (1.80 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 105 C), sf (1.62 V, 105 C) and fs (1.98 V, -40 C). "Transistors, extracted column" means a whole-macro run in which all 16 columns are the extraction of the drawn column, capacitance only, and the rest of the macro is the schematic with estimated wire loads. A row at one corner is one that the specification gives there, and the controller's rows are judged once, because the logic runs at zero delay and its flow times its own slow and fast corners.
+
+.. include:: figures.rst
+
+The limits are those of the specification, except the project's own rows ``precharge_before_wordline``, ``wordline_overlap``, ``drive_overlap``, ``read_errors``, ``read_wordline``, ``split_over_offset_budget``, ``model_access``, ``model_split`` and ``cell_leakage``. The standby row and the 200 MHz pattern are stretch rows.
+
+Read access
+-----------
+
+.. image:: datasheet_read.png
+
+The plot shows the read of word 10 after word 5 at tt on the extracted column (``make datasheet-plots`` on the sources of commit f5fd713). Access is timed from CLK at half swing to the last crossing of Q through half swing, with four inverter loads on each Q. The timing budget gave 3.4 ns at the slowest corner, and the read bench gives 2.029 ns at ss and 1.696 ns at sf against the 4.0 ns limit (the CI run of 2026-12-25 on commit f5fd713).
+
+Model
+-----
+
+The real-number model ``model/sram16x16.sv`` has the macro's pins and computes a read as the circuit does:
+
+.. code-block:: text
+
+   t_access  = t_clk_phi2 + t_phi2_sae + t_resolve + t_out
+   split     = slope * (t_phi2_sae - t_phi2_wl)
+   t_resolve = tau * ln(vdd / 2 / (split - offset))
+
+A read whose split does not exceed the offset returns an unknown word, and a split beyond half the supply resolves with no delay. The parameters of one corner are read from a text file named by the plusarg ``+sram_parameters``. The ``model`` bench makes them at each corner from one block run, in which the clock generator drives its real load, the wordline driver drives 16 cells and the drawn column, and the sense timer drives 16 sense amplifiers and output latches with four inverter loads on each Q, and from the offset bench with mismatch off. The wiring of the 15 columns that the block run does not hold is summed from the drawn column's extraction. The bench then runs the model's read in Icarus and the same read on the transistors.
+
+The table gives the model bench's figures at each corner in the CI run of 2026-12-25 on commit f5fd713. The error is that of the model's access against the transistors' access, and the split of the transistors is the read bench's at sense enable.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model access (ns)
+     - Transistor access (ns)
+     - Error (%)
+     - Model split (mV)
+     - Transistor split (mV)
+   * - tt
+     - 1.347
+     - 1.368
+     - 1.52
+     - 565
+     - 548
+   * - ss
+     - 2.032
+     - 2.029
+     - 0.15
+     - 518
+     - 474
+   * - ff
+     - 1.089
+     - 1.099
+     - 0.89
+     - 711
+     - 684
+   * - sf
+     - 1.697
+     - 1.696
+     - 0.05
+     - 571
+     - 526
+   * - fs
+     - 1.103
+     - 1.115
+     - 1.09
+     - 586
+     - 563
+
+The access error is at most 1.52% against the 15% of ``model_read_access``. The model's split, which is the drawn column's split at SAE in the block run, is 3 to 9% above that of the whole-macro read, most at ss and sf. Where the difference arises was not traced further. The split sets only the latch's resolution, a few tens of picoseconds of the access, which is why the access error stays small.
+
+Sense offset
+------------
+
+.. image:: datasheet_offset.png
+
+The offset sigma of 30 fixed-seed mismatch samples is 5.47 mV (ss) to 5.88 mV (fs) at the five corners (the CI run of 2026-12-25 on commit f5fd713), against the 15 mV limit and the 10 mV design target of the error budget. The target allows for a sigma from 30 samples being up to 1.21 times low at 90% confidence, and the greatest figure times 1.21 is 7.11 mV, under 10 mV. The histogram is from ``make datasheet-plots`` on the same sources, whose sigmas are the same to 0.01 mV.
+
+Read stability and write margin
+-------------------------------
+
+.. image:: datasheet_butterfly.png
+
+The butterfly curve is that of the nominal cell at tt, whose read noise margin is 326 mV (``make datasheet-plots`` on the sources of commit f5fd713). Under mismatch the rows take the mean less three sigma of 30 samples, whose least figure is 146 mV at sf against 80 mV. The write trip, mean less three sigma, is at least 544 mV (ss) against 250 mV (the CI run of 2026-12-25 on commit f5fd713).
+
+Weakest cell
+------------
+
+The error budget adds the random terms at six sigma in root sum of squares, 6 x sqrt(10^2 + 14^2) = 103 mV for a 10 mV offset sigma and a cell-current sigma of 7% of a 200 mV split, and adds 30 mV of systematic terms linearly, so a nominal split of 133 mV closes it. A read of 30 mismatch samples of the selected cell at sf on the extracted column (``make weakest-cell``, outside CI, recorded in the design notes under Corners, crossings and the weakest cell) was made on the circuits before the third to fifth standby attempts. It gave a least split of 347 mV against 513 mV without mismatch, no read error, and a worst access of 1.726 ns, and the split varied by 10.9% from one read to the next, more than the budget's 7%. The standby attempts changed only the clock generator and the sense timer, and with them the split without mismatch is now 526 mV at sf and 474 mV at ss (the CI run of 2026-12-25 on commit f5fd713). Six sigma of a 10.9% spread at 526 mV is 344 mV, and with the 60 mV six-sigma offset term in root sum of squares and the 30 mV of systematic terms the read needs 379 mV at sf, under its nominal 526 mV. The same sum at ss, where the spread was not sampled, asks 346 mV of the 474 mV split. The sampled read has not been repeated on the present circuits.
+
+Standby
+-------
+
+With the clock stopped low the macro draws 0.201 uA at ff, 1.98 V and 105 C (the CI run of 2026-12-25 on commit f5fd713), against the 2 uA stretch row, which is met. The first two attempts, the cell's pull-up length and longer output pull-ups in the sense amplifier, left 5.55 uA. The third put the PMOS of the clock generator and the sense timer that are off in standby on ``pfet_01v8_hvt`` at 1.5 times their width and brought the macro to 0.20 uA, at a cost of 0.034 ns of read access at ss and 0.024 mW at tt. The fifth, which is the design, widened the stages that drive those devices and took the access cost back to 0.018 ns. Of what is left, 132 nA is in the 16 columns and 33 nA of that in the 256 cells. The attempts and the share of each block are given in the design notes under Standby leakage.
+
+Planted faults
+--------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - ``narrow_wordline_pullup``
+     - wordline driver pull-up drawn narrow
+     - ``bitline_split``
+   * - ``half_decoder``
+     - predecoder inputs swapped in the generated decoder
+     - ``read_wordline``
+   * - ``long_sense_enable_driver``
+     - SAE driver of the sense timer drawn at ten times its length, so every read is later but still resolves
+     - ``model_access`` (model access over 4.0 ns at ss)
+   * - ``missing_bitline_contact``
+     - one bitline contact left out of the drawn column
+     - LVS of ``signoff/column.toml``
+   * - ``down_elements_upwards``
+     - the self-test controller runs its down elements upwards
+     - ``bist_bench``
+
+Area
+----
+
+The drawn column is 7.2 um wide and 56.9 um tall, and 16 of them take 115.2 by 56.9 um. With strips of 10 um for the row decoder and for the clock generator, sense timer and latches, which are not drawn, the macro is estimated at 125 by 67 um, about 8,400 um2.
+
+.. image:: column_layout.png

@@ -22,33 +22,43 @@ Inputs are latched while CLK is low and must be stable from 0.5 ns before the ri
 
 ## Results
 
-The figures below come from the CI run of 2026-12-25 (`.ci/run` on a clean clone of commit ab1bb6d, with an empty HOME), which ran `signoff run` on both configurations. An earlier run on commit 685e275, whose circuits are the same, gave the same figures. Corners are tt (1.80 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 105 C), sf (1.62 V, 105 C) and fs (1.98 V, -40 C).
+The figures below come from the CI run of 2026-12-25 (`.ci/run` on a clean clone of commit f5fd713, with an empty HOME), which ran `signoff run` on both configurations. The datasheet (`doc/datasheet.rst`) gives every row at every corner from the same run. Corners are tt (1.80 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 105 C), sf (1.62 V, 105 C) and fs (1.98 V, -40 C).
 
-In the whole-macro benches (read, pattern, power and standby) all 16 columns are the extracted layout of the drawn column, with capacitance only, and the rest of the macro is simulated from the schematics with estimated wire loads. Each run's netlist says so ("column, extracted by Magic"), although the sign-off table of `signoff/sram.toml` labels these rows "schematic", because the rest of the macro is. The bitcell and sense-amplifier rows are judged on the schematic, as the specification asks.
+In the whole-macro benches (read, pattern, power, standby and the model's transistor read) all 16 columns are the extracted layout of the drawn column, with capacitance only, and the rest of the macro is simulated from the schematics with estimated wire loads. Each run's netlist says so ("column, extracted by Magic"), although the sign-off table of `signoff/sram.toml` labels these rows "schematic", because the rest of the macro is. The bitcell and sense-amplifier rows are judged on the schematic, as the specification asks.
 
 | Row | Limit | Netlist | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|---|
-| Read access, CLK to the last Q crossing | at most 4.0 ns | extracted column | 1.402 | 2.011 | 1.119 | 1.684 | 1.133 |
+| Read access, CLK to the last Q crossing | at most 4.0 ns | extracted column | 1.368 | 2.029 | 1.099 | 1.696 | 1.115 |
 | Checkerboard and inverse, errors | 0 | extracted column | 0 | 0 | 0 | 0 | 0 |
 | Checkerboard and inverse at 200 MHz, errors (stretch) | 0 | extracted column | 0 | | | | |
 | Sense offset sigma, 30 samples (mV) | at most 15 | schematic | 5.69 | 5.47 | 5.79 | 5.54 | 5.88 |
-| Bitline split at sense enable (mV) | at least 120 | extracted column | 528 | 391 | 708 | 513 | 583 |
+| Bitline split at sense enable (mV) | at least 120 | extracted column | 548 | 474 | 684 | 526 | 563 |
 | Read SNM, mean minus three sigma, 30 samples (mV) | at least 80 | schematic | 245 | 273 | 173 | 146 | 342 |
 | Write trip, mean minus three sigma, 30 samples (mV) | at least 250 | schematic | 723 | 544 | 911 | 714 | 734 |
-| Write power at 100 MHz (mW) | at most 0.7 | extracted column | 0.623 | | | | |
-| Standby current, clock stopped (uA, stretch) | at most 2 at ff | extracted column | | | 5.55 (missed) | | |
-| Column split, column configuration (mV) | at least 120 | extracted column | 552 | 416 | 688 | 509 | 529 |
+| Write power at 100 MHz (mW) | at most 0.7 | extracted column | 0.629 | | | | |
+| Standby current, clock stopped (uA, stretch) | at most 2 at ff | extracted column | | | 0.201 | | |
+| Model against transistors, read access error (%) | at most 15 | model, extracted column | 1.52 | 0.15 | 0.89 | 0.05 | 1.09 |
+| March C- controller around the model, wrong verdicts | 0 | controller, Icarus | 0 | | | | |
+| Controller reset test, unknown outputs | 0 | controller, Icarus | 0 | | | | |
+| Controller setup slack, slow corner, 5% derate (ns) | at least 0 | routed controller | 2.595 | | | | |
+| Controller hold slack, fast corner, 5% derate (ns) | at least 0 | routed controller | 0.125 | | | | |
+| Controller routing violations | 0 | routed controller | 0 | | | | |
+| Column split, column configuration (mV) | at least 120 | extracted column | 526 | 474 | 679 | 539 | 525 |
 | Read errors (own row) | 0 | extracted column | 0 | 0 | 0 | 0 | 0 |
 | Read accesses with a wrong wordline (own row) | 0 | extracted column | 0 | 0 | 0 | 0 | 0 |
-| Precharge off to first wordline (ns, own row) | at least 0.1 | extracted column | 0.238 | 0.386 | 0.173 | 0.302 | 0.186 |
+| Precharge off to first wordline (ns, own row) | at least 0.1 | extracted column | 0.251 | 0.405 | 0.179 | 0.315 | 0.201 |
 | Time with two wordlines high (ns, own row) | 0 | extracted column | 0 | 0 | 0 | 0 | 0 |
 | Time with WEN and SAE both high (ns, own row) | 0 | extracted column | 0 | 0 | 0 | 0 | 0 |
-| Split against the offset budget (mV, own row) | at least 150 | extracted column | 528 | 391 | 708 | 513 | 583 |
+| Split against the offset budget (mV, own row) | at least 150 | extracted column | 548 | 474 | 684 | 526 | 563 |
+| Model read access (ns, own row) | at most 4.0 | model | 1.347 | 2.032 | 1.089 | 1.697 | 1.103 |
+| Model split at sense enable (mV, own row) | at least 150 | model | 565 | 518 | 711 | 571 | 586 |
 | Leakage of one cell (nA, own row) | at most 3.9 at ff | schematic | | | 0.129 | | |
 
-Every binding row is met at every corner. The same benches on the schematic column, which carries no bitline wire load (`signoff sim signoff/sram.toml read pattern power standby --schematic`, outside CI, on the circuits of commit ab1bb6d), give a split of 1.42 V (ss) to 1.65 V (ff), an access of 1.05 ns (ff) to 1.91 ns (ss), 0.495 mW and 5.54 uA, so the drawn column's wiring and junctions take two thirds to three quarters of the split and about 0.1 ns of access. The standby stretch row is missed, and its two recorded attempts are given in the design notes under Standby leakage, Attempts. The column configuration (`signoff/column.toml`) ended SIGNOFF PASS with zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match of 122 devices and 25 ports, and its split row met at every corner. Its read bench differs from the macro's only in that the kit's standard cells of the bench and input latches are extracted from the kit's layouts there, which moves the split by -9% (fs) to +6% (ss). The three planted faults were caught: `narrow_wordline_pullup` by `bitline_split`, `half_decoder` by `read_wordline` and the layout fault `missing_bitline_contact` by LVS. The model and the self-test controller are not built yet, and their rows stand in `signoff/pending`, so `signoff/sram.toml` ends SIGNOFF OPEN.
+The controller's rows are judged once: its bench and reset test run at zero delay, and its flow times its own slow (`ss_n40C_1v60`) and fast (`ff_n40C_1v95`) Liberty corners in one run. The controller synthesises to 186 cells of `sky130_fd_sc_hd`, with 40 flip-flops, and is placed and routed as 296 instances on a core of 4,723 um2 at 55% utilisation. Its reference is in the controller notes (`doc/self_test.rst`).
 
-Runs outside CI are recorded in the design notes under Corners, crossings and the weakest cell (30 mismatch samples of the read at sf, least split 347 mV and no read error, and the crossings of the specification's ranges, where every block works and every row holds).
+Every row of the specification is met at every corner, the standby stretch row included. The column configuration (`signoff/column.toml`) ended SIGNOFF PASS with zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match of 122 devices and 25 ports, and its split row met at every corner. Its read bench differs from the macro's only in that the kit's standard cells of the bench and input latches are extracted from the kit's layouts there. The five planted faults were caught: `narrow_wordline_pullup` by `bitline_split`, `half_decoder` by `read_wordline`, `long_sense_enable_driver` by `model_access`, `down_elements_upwards` by `bist_bench`, and the layout fault `missing_bitline_contact` by LVS. Both configurations ended SIGNOFF PASS. The pending list of that run held only the datasheet, which has been written since from the run's figures, so the list is now empty.
+
+Runs outside CI are recorded in the design notes under Corners, crossings and the weakest cell (30 mismatch samples of the read at sf, least split 347 mV and no read error, and the crossings of the specification's ranges, where every block works and every row holds), made on the circuits before the third to fifth standby attempts, which changed only the clock generator and the sense timer.
 
 ## Column layout
 
@@ -72,7 +82,7 @@ Draw the column and check it alone (DRC, LVS and extraction):
 
     make layout && signoff run signoff/column.toml --only drc,lvs,pex
 
-The runs outside CI are `make weakest-cell` and `make crossings` (`JOBS` sets the cores, 4 by default). `make datasheet-plots` runs a read and a butterfly at tt and the offset samples of every corner, and draws the datasheet's plots with matplotlib, which `.ci/run` does not install (`python3 -m pip install matplotlib`). The datasheet's table of figures is written from the sign-off values of a CI run by `python3 scripts/figure_table.py RUN doc/figures.rst build/signoff/sram/spec/values.csv build/signoff/column/spec/values.csv`.
+The runs outside CI are `make weakest-cell` and `make crossings` (`JOBS` sets the cores, 4 by default). `make datasheet-plots` runs a read and a butterfly at tt and the offset samples of every corner, and draws the datasheet's plots with matplotlib, which `.ci/run` does not install (`python3 -m pip install matplotlib`). The datasheet's table of figures is written from the sign-off values of a CI run by `python3 scripts/figure_table.py RUN doc/figures.rst signoff/sram.toml build/signoff/sram/spec/values.csv signoff/column.toml build/signoff/column/spec/values.csv`, which takes each row's limit from the configuration.
 
 Run the model's read against the transistors at one corner, or the controller's testbench and reset test:
 
@@ -83,24 +93,29 @@ Run the model's read against the transistors at one corner, or the controller's 
 
 ## Run time
 
-Each figure is the CPU time of the ngspice runs of one bench or fault in the CI run of 2026-12-25 on commit ab1bb6d (from each run's deck and log times), on an 8-core machine with 8 runs at once. A whole-macro run spends one to four minutes setting up the kit's device models before its transient starts, which is most of a read run.
+The CI run of 2026-12-25 on commit f5fd713 was held to two cores of an 8-core machine (`taskset -c 0,1`), as on the smallest machine that CI may run on. The whole of `.ci/run` took 89.9 minutes of wall time and 158 CPU-minutes (user and system time of all its processes, from `/usr/bin/time -v`), against an aim of 30 minutes that it misses by three times, and under the 120-minute limit with 30 minutes to spare. The spec check of `signoff/sram.toml` took 70 minutes of it and its faults 19, while the column configuration ran beside it for its first 16 minutes. Each figure below is the time from the start to the last write of each run's log, with two runs of the macro and, for the first quarter hour, the column's run sharing the two cores, so the early runs are counted a little long.
 
-| Configuration | Bench or check | Runs | CPU-minutes |
+| Configuration | Bench or check | Runs | Minutes |
 |---|---|---|---|
-| sram | pattern, 5 corners at 100 MHz and tt at 200 MHz | 6 | 108.3 |
-| sram | read | 5 | 12.7 |
-| sram | sense_offset | 150 | 12.5 |
-| sram | snm | 150 | 1.7 |
-| sram | write_trip | 150 | 0.8 |
-| sram | power | 1 | 7.9 |
-| sram | standby | 1 | 4.4 |
+| sram | pattern, 5 corners at 100 MHz and tt at 200 MHz | 6 | 79.3 |
+| sram | read | 5 | 13.9 |
+| sram | sense_offset | 150 | 12.1 |
+| sram | snm | 150 | 2.8 |
+| sram | write_trip | 150 | 2.1 |
+| sram | power | 1 | 6.3 |
+| sram | standby | 1 | 3.3 |
 | sram | cell_leakage | 1 | 0.0 |
-| sram | fault `narrow_wordline_pullup` (read) | 5 | 9.0 |
-| sram | fault `half_decoder` (read) | 5 | 9.0 |
-| column | read | 5 | 12.5 |
-| column | drc, lvs, pex and the layout fault | | 0.2 |
+| sram | model, 5 corners (block run, offset, Icarus read and transistor read each) | 5 | 10.5 |
+| sram | bist and bist_reset | 2 | 0.0 |
+| sram | bist_flow | 1 | 2.2 |
+| sram | fault `narrow_wordline_pullup` (read) | 5 | 8.0 |
+| sram | fault `half_decoder` (read) | 5 | 8.2 |
+| sram | fault `long_sense_enable_driver` (model) | 5 | 11.4 |
+| sram | fault `down_elements_upwards` (bist) | 1 | 0.0 |
+| column | read | 5 | 14.9 |
+| column | drc, lvs, pex and the layout fault | | 0.3 |
 
-The whole of `.ci/run` took 37.0 minutes of wall time and 181 CPU-minutes (user and system time of all its processes), against an aim of 30 minutes. The spec check of `signoff/sram.toml` took 33 minutes of it, and its faults 4. The run on commit 685e275 took 35.8 minutes and 156 CPU-minutes, most of the difference in the pattern runs (87 CPU-minutes there). From its CPU time, the same run is estimated at about 90 minutes on a 2-core machine, under the 120-minute limit but with little room, so the pattern runs are the first place to cut. The `signoff` target bounds the runs at once by memory as well as by cores, because a whole-macro run on the extracted column holds about 2.3 GB (design failure note Sign-off runs killed for memory). Outside CI, `make weakest-cell` takes about 59 CPU-minutes and `make crossings` about 20.
+The pattern runs are half of the whole, and they are the first place to cut for the 30-minute aim: a copy of the pattern bench with a step cap of 1 ns in place of 0.5 ns, run at tt outside CI on the sources of commit bcceee0, took 1% less time than the bench with the same figures, so it was not taken. A whole-macro run spends one to four minutes setting up the kit's device models before its transient starts, and that setup slows with the number of runs at once, so the `signoff` target gives the macro half the cores on a machine of four or more, and bounds the runs at once by memory as well, because a whole-macro run on the extracted column holds about 2.3 GB (design failure note Sign-off runs killed for memory). Outside CI, `make weakest-cell` took about 59 CPU-minutes and `make crossings` about 20, on the circuits before the third standby attempt.
 
 ## Layout of the repository
 
