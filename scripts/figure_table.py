@@ -69,11 +69,11 @@ def main():
                 if name not in rows:
                     rows[name] = {}
                     order.append(name)
-                # a row with at = {...} gives several values at one corner, of which the worst is kept by signoff's table
+                # a row with a three-sigma statistic or at = {...} gives several values at one corner, and the table shows the worst
                 rows[name].setdefault(corner, []).append(float(record["value"]))
                 units[name] = record["unit"]
     if not rows:
-        print("no rows in " + ", ".join(sources), file=sys.stderr)
+        print("no rows in " + ", ".join(path for _, path in pairs), file=sys.stderr)
         return 1
 
     missing = [name for name in order if name not in limits]
