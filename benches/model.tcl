@@ -71,11 +71,14 @@ proc figures {path names} {
     return $found
 }
 
-proc simulate {name source names {parameters {}}} {
+proc simulate {name source names {parameters {}} {header ""}} {
     global run stdcells env
+    if {$header eq ""} {
+        set header $env(SIGNOFF_HEADER)
+    }
     set body [expand $source]
     set lines [list [lindex $body 0] \
-        ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)" ".include $stdcells"]
+        ".include $header" ".include $env(SIGNOFF_NETLIST)" ".include $stdcells"]
     foreach {parameter value} $parameters {
         lappend lines ".param $parameter=$value"
     }
@@ -120,9 +123,42 @@ set timing [simulate timing [file join $root benches model_timing.sp] \
     {t_clk_phi2_ns t_phi2_wl_ns t_phi2_sae_ns tau_ns sae_q_ns split_mv} $columns]
 set offset [simulate offset [file join $root benches sense_offset.sp] {offset_mv}]
 
+# Offset budget at this corner, from 20 mismatch samples of the offset deck.
+# The seeds are the bench's own, apart from the 30 of the sense_offset row.
+# Ten samples put the sigma at tt at 2.96 mV against the row's 5.69 mV.
+set seeds {}
+for {set seed 101} {$seed <= 120} {incr seed} {
+    lappend seeds $seed
+}
+set header_text [slurp $env(SIGNOFF_HEADER)]
+if {![regexp {MC_MM_SWITCH=0} $header_text] || ![regexp {seed=[0-9]+} $header_text]} {
+    fail "no mismatch switch or seed to set in $env(SIGNOFF_HEADER)"
+}
+set samples {}
+foreach seed $seeds {
+    set text [regsub {MC_MM_SWITCH=0} $header_text {MC_MM_SWITCH=1}]
+    set text [regsub {seed=[0-9]+} $text "seed=$seed"]
+    set header [file join $run header_seed$seed.spice]
+    emit $header [list $text]
+    set sample [simulate offset_seed$seed [file join $root benches sense_offset.sp] {offset_mv} {} $header]
+    lappend samples [expr {[dict get $sample offset_mv] / 1000.0}]
+}
+set count [llength $samples]
+set mean [expr {[tcl::mathop::+ {*}$samples] / $count}]
+set squares 0.0
+foreach sample $samples {
+    set squares [expr {$squares + ($sample - $mean) ** 2}]
+}
+set sigma [expr {sqrt($squares / ($count - 1))}]
+
+# six sigma of the offset and 30 mV of kickback, leakage and precharge imbalance
+set budget_v [expr {abs($mean) + 6.0 * $sigma + 0.030}]
+
 # The drawn column's split at SAE gives the bitline slope over the window from
 # wordline to SAE. The output delay is its SAE-to-Q delay less the
-# regeneration that the model adds back for that split.
+# regeneration that the model adds back for that split. The block run's
+# latch has the nominal offset, so the delay is calibrated with that offset,
+# and the model then resolves its read against the budget.
 set window [expr {[dict get $timing t_phi2_sae_ns] - [dict get $timing t_phi2_wl_ns]}]
 if {$window <= 0} {
     fail "SAE rises [format %.3f [expr {-$window}]] ns ahead of the wordline"
@@ -144,7 +180,7 @@ set parameters [list \
     t_phi2_sae_ns [dict get $timing t_phi2_sae_ns] \
     slope_v_per_ns [expr {$split_v / $window}] \
     tau_ns $tau \
-    offset_v $offset_v \
+    offset_budget_v $budget_v \
     t_out_ns $t_out]
 set lines [list "# model parameters at $env(SIGNOFF_CORNER), from the block runs of the model bench"]
 foreach {name value} $parameters {
@@ -175,6 +211,9 @@ set transistor_access [dict get $transistors access_ns]
 foreach {name value} $parameters {
     puts "$name = $value"
 }
+puts "offset_mean_mv = [format %.3f [expr {1000.0 * $mean}]]"
+puts "offset_sigma_mv = [format %.3f [expr {1000.0 * $sigma}]]"
+puts "offset_budget_mv = [format %.2f [expr {1000.0 * $budget_v}]]"
 puts "access_ns = $model_access"
 puts "split_mv = [dict get $model split_mv]"
 puts "transistor_access_ns = $transistor_access"

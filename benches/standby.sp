@@ -18,14 +18,23 @@ vclk clk_source 0 pulse(0 {vdd} {first_rise-edge/2} {edge} {edge} {period/2-edge
 .control
 set num_threads=1
 save v(clk) i(vdd)
-let stop = first_rise + 17*period + 60n
-tran 0.2n $&stop 0 0.5n
+let quiet = first_rise + 17*period
+let stop = quiet + 2000n
+tran 0.2n $&stop 0 2n
 
-* The bitlines and the sense-amplifier nodes settle within some tens of
-* nanoseconds after the last access, so only the last 20 ns are averaged.
-let from = stop - 20n
-meas tran current avg i(vdd) from=$&from to=$&stop
-let leakage_ua = -current*1e6
-print leakage_ua
+* The nodes between stacked off devices in the input latches, wordline
+* drivers and output latches drift for microseconds after the last access,
+* so the current is averaged over two windows a microsecond apart. The later
+* one is the figure, and the two must agree within 5% for it to count as
+* settled.
+let early_from = quiet + 900n
+let early_to = quiet + 1000n
+let late_from = quiet + 1900n
+meas tran early avg i(vdd) from=$&early_from to=$&early_to
+meas tran late avg i(vdd) from=$&late_from to=$&stop
+let early_ua = -early*1e6
+let leakage_ua = -late*1e6
+let settling_pct = 100*abs(early_ua - leakage_ua)/leakage_ua
+print early_ua leakage_ua settling_pct
 .endc
 .end

@@ -19,7 +19,7 @@ module sram16x16 (
   real t_phi2_sae_ns;
   real slope_v_per_ns;
   real tau_ns;
-  real offset_v;
+  real offset_budget_v;
   real t_out_ns;
 
   logic [15:0] array [0:15];
@@ -50,14 +50,14 @@ module sram16x16 (
       if ($sscanf(line, "%s %f", name, value) == 2 && name != "#") begin
         found = found + 1;
         case (name)
-          "supply_v":       supply_v = value;
-          "t_clk_phi2_ns":  t_clk_phi2_ns = value;
-          "t_phi2_wl_ns":   t_phi2_wl_ns = value;
-          "t_phi2_sae_ns":  t_phi2_sae_ns = value;
-          "slope_v_per_ns": slope_v_per_ns = value;
-          "tau_ns":         tau_ns = value;
-          "offset_v":       offset_v = value;
-          "t_out_ns":       t_out_ns = value;
+          "supply_v":        supply_v = value;
+          "t_clk_phi2_ns":   t_clk_phi2_ns = value;
+          "t_phi2_wl_ns":    t_phi2_wl_ns = value;
+          "t_phi2_sae_ns":   t_phi2_sae_ns = value;
+          "slope_v_per_ns":  slope_v_per_ns = value;
+          "tau_ns":          tau_ns = value;
+          "offset_budget_v": offset_budget_v = value;
+          "t_out_ns":        t_out_ns = value;
           default: $fatal(1, "sram16x16: unknown parameter %0s", name);
         endcase
       end
@@ -68,9 +68,9 @@ module sram16x16 (
 
     // read path
     split_v = slope_v_per_ns * (t_phi2_sae_ns - t_phi2_wl_ns);
-    resolves = split_v > offset_v;
+    resolves = split_v > offset_budget_v;
     if (resolves) begin
-      t_resolve_ns = tau_ns * $ln(supply_v / 2.0 / (split_v - offset_v));
+      t_resolve_ns = tau_ns * $ln(supply_v / 2.0 / (split_v - offset_budget_v));
       // a split beyond half the supply leaves nothing to regenerate
       if (t_resolve_ns < 0.0)
         t_resolve_ns = 0.0;
