@@ -29,6 +29,9 @@ save v(clk) v(xdut.pchb) v(xdut.sae) v(xdut.wen)
 + v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 let stop = first_rise + 64*period + 0.5n
+* A truncation-error tolerance of 2 keeps the precharge gap within 2% of a
+* run capped at 10 ps at ff. The default tolerance read it 8% long.
+option trtol=2
 tran 0.2n $&stop 0 0.5n
 
 * highest wordline and number of wordlines above the nfet threshold

@@ -51,9 +51,11 @@ save v(clk) v(xdut.sae) v(xdut.phi2)
 + v(xdut.xcol6.blb) v(xdut.xcol7.blb) v(xdut.xcol8.blb) v(xdut.xcol9.blb) v(xdut.xcol10.blb) v(xdut.xcol11.blb)
 + v(xdut.xcol12.blb) v(xdut.xcol13.blb) v(xdut.xcol14.blb) v(xdut.xcol15.blb)
 let stop = first_rise + 5*period + 0.2n
-* The step is capped at 25 ps, which keeps access and split within 2% of a
-* 10 ps run at tt and ss. A 100 ps cap read the split 13% high.
-tran 25p $&stop 0 25p
+* A tight truncation-error tolerance keeps access and split within 2% of a
+* run capped at 10 ps, at tt and ss. The default tolerance read the split
+* 13% high, and a 25 ps cap took 40% longer for the same accuracy.
+option trtol=1
+tran 50p $&stop 0 100p
 
 * column 0 and the wordline of word 10, for the datasheet
 set wr_singlescale
