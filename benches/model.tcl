@@ -84,7 +84,12 @@ proc simulate {name source names {parameters {}} {header ""}} {
     }
     lappend lines {*}[lrange $body 1 end]
     emit [file join $run $name.sp] $lines
-    if {[catch {exec ngspice -b [file join $run $name.sp] -o [file join $run $name.log] 2>@1} message]} {
+    # in the run folder, where a deck's own files (the read's waveforms) belong
+    set here [pwd]
+    cd $run
+    set failed [catch {exec ngspice -b [file join $run $name.sp] -o [file join $run $name.log] 2>@1} message]
+    cd $here
+    if {$failed} {
         fail "ngspice $name: $message"
     }
     return [figures [file join $run $name.log] $names]
