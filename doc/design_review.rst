@@ -124,12 +124,12 @@ Review of the layout, model and controller plan
    * - B3
      - A model fault that fired SAE from PHI2 ahead of the chain put SAE ahead of the wordline at ss, so the model's split went negative and the transistor read found no Q edge. The model bench then failed instead of catching the fault.
      - medium
-     - The model fault must leave both reads resolving. A Q buffer at ten times its length slowed the read at ss only to 3.34 ns, under the 4.0 ns row, so the fault is the SAE driver of the sense timer drawn at ten times its length, which gives 4.957 ns in the model and 4.938 ns on the transistors at ss, both reads resolving (fault run of the CI run of 2026-12-25 on commit f5fd713).
+     - The model fault must leave both reads resolving. A Q buffer at ten times its length slowed the read at ss only to 3.34 ns, under the 4.0 ns row, so the fault is the SAE driver of the sense timer drawn at ten times its length, which gives 4.925 ns in the model and 4.897 ns on the transistors at ss, both reads resolving (fault run of the CI run of 2026-12-25 on commit 715f524).
      - fault ``long_sense_enable_driver``, caught by the project's ``model_access`` row on ``model.access_ns``
    * - B4
      - With the model, the drawn column and the model fault, CI holds about 33 whole-macro transients, 160 to 280 CPU-minutes, and a critical path of 22 to 32 minutes when the two configurations run in turn.
      - medium
-     - The two configurations run side by side, the transient step of the long benches is capped at 0.5 ns where every figure holds, and the half-decoder fault reruns five reads instead of a pattern run.
+     - The two configurations run side by side, the transient benches solve with KLU, the read and pattern benches tighten the truncation-error tolerance in place of shorter step caps, which keeps their figures within 1.5% of a 10 ps reference, and the half-decoder fault reruns five reads instead of a pattern run.
      - CI wall time and CPU-minutes in the README
    * - B5
      - The standby budget gave the periphery 0.5 uA, while 21 input latches alone leak 0.26 uA at ff, which leaves 3.9 nA a cell and not 5.9.

@@ -68,7 +68,7 @@ Ports
 Timing
 ------
 
-The flow script ``flow/run.tcl`` takes the controller through the kit's OpenROAD flow on ``sky130_fd_sc_hd`` with the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) Liberty corners, a 10 ns clock and a 5% derate. The specification's 4.0 ns read access is the input delay of ``mem_q``, and ``mem_we``, ``mem_a`` and ``mem_d`` must arrive 1.0 ns before the next rising edge and stay 0.3 ns after it, which covers the macro's 0.5 ns setup and 0.3 ns hold at its pins. The run of the ``bist_flow`` bench in the sign-off of 2026-12-25 (``signoff sim signoff/sram.toml bist_flow``, commit 90969d3's sources) gave the figures below, and the CI run of 2026-12-25 on commit f5fd713 gave the same cell count, slacks and violations and the same 55% of the core in use.
+The flow script ``flow/run.tcl`` takes the controller through the kit's OpenROAD flow on ``sky130_fd_sc_hd`` with the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) Liberty corners, a 10 ns clock and a 5% derate. The specification's 4.0 ns read access is the input delay of ``mem_q``, and ``mem_we``, ``mem_a`` and ``mem_d`` must arrive 1.0 ns before the next rising edge and stay 0.3 ns after it, which covers the macro's 0.5 ns setup and 0.3 ns hold at its pins. The run of the ``bist_flow`` bench in the sign-off of 2026-12-25 (``signoff sim signoff/sram.toml bist_flow``, commit 90969d3's sources) gave the figures below, and the CI run of 2026-12-25 on commit f5fd713 gave the same cell count, slacks and violations and the same 55% of the core in use. The CI run of 2026-12-25 on commit 715f524 gave the same slacks and violations; its cell count and core use were not read.
 
 .. list-table::
    :header-rows: 1

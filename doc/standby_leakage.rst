@@ -1,7 +1,7 @@
 Standby leakage
 ===============
 
-With the clock stopped low, PHI1 is high, the bitlines are held at VDD by the precharge devices, the isolation devices are on, and both sense nodes of every column sit at VDD. The standby bench writes the checkerboard to every word, reads word 0, stops the clock and averages the supply current of the macro alone over the last 20 ns of a 60 ns quiet window. The stretch row holds that current to 2 uA at ff, 1.98 V and 105 C, and the macro draws about 0.2 uA there. Its budget gives the periphery 1 uA and each of the 256 cells 3.9 nA.
+With the clock stopped low, PHI1 is high, the bitlines are held at VDD by the precharge devices, the isolation devices are on, and both sense nodes of every column sit at VDD. The standby bench writes the checkerboard to every word, reads word 0, stops the clock and averages the supply current of the macro alone over two windows, 0.9 to 1.0 us and 1.9 to 2.0 us after the last access. The later window is the figure, and the project's row ``standby_settled`` holds the two within 5% at ff, so that the figure is taken once the nodes between stacked off devices have charged. The stretch row holds that current to 2 uA at ff, 1.98 V and 105 C, and the macro draws 0.109 uA there (0.112 uA in the earlier window, 2.8% more, in the CI run of 2026-12-25 on commit 715f524). Until that run the bench averaged 40 to 60 ns after the last access, where the current was still falling (design failure note Standby figure taken before the current settled), and the figures of the attempts and of the blocks below are from that window. Its budget gives the periphery 1 uA and each of the 256 cells 3.9 nA.
 
 At ff and 105 C a ``pfet_01v8`` at L = 0.15 um that is off with its drain low leaks about 107 nA for each um of width, and about 0.42 nA/um at L = 0.2 um. Off PMOS at minimum length are therefore where the current goes.
 
@@ -98,4 +98,4 @@ A copy of the standby run of attempt 5 with a 0 V source in the supply of each b
      - 0.011
      - 0.012
 
-The columns hold most of what is left, 33 nA of it in the 256 cells. The output latches' share is partly not steady leakage, because the nodes between their two off NMOS are still settling in the 20 ns that the bench averages. A lone latch drew 3.6 to 4.6 nA in that window and 0.9 to 1.1 nA after 2 us.
+The columns hold most of what is left, 33 nA of it in the 256 cells. The output latches' share is partly not steady leakage, because the nodes between their two off NMOS were still settling in the 20 ns window of these runs. A lone latch drew 3.6 to 4.6 nA in that window and 0.9 to 1.1 nA after 2 us. The split by block has not been repeated in the bench's present windows.

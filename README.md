@@ -22,41 +22,46 @@ Inputs are latched while CLK is low and must be stable from 0.5 ns before the ri
 
 ## Results
 
-The figures below come from the CI run of 2026-12-25 (`.ci/run` on a clean clone of commit f5fd713, with an empty HOME), which ran `signoff run` on both configurations. The datasheet (`doc/datasheet.rst`) gives every row at every corner from the same run. Corners are tt (1.80 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 105 C), sf (1.62 V, 105 C) and fs (1.98 V, -40 C).
+The figures below come from the CI run of 2026-12-25 (`.ci/run` on a clean clone of commit 715f524, with an empty HOME), which ran `signoff run` on both configurations. The datasheet (`doc/datasheet.rst`) gives every row at every corner from the same run. Corners are tt (1.80 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 105 C), sf (1.62 V, 105 C) and fs (1.98 V, -40 C).
 
 In the whole-macro benches (read, pattern, power, standby and the model's transistor read) all 16 columns are the extracted layout of the drawn column, with capacitance only, and the rest of the macro is simulated from the schematics with estimated wire loads. Each run's netlist says so ("column, extracted by Magic"), although the sign-off table of `signoff/sram.toml` labels these rows "schematic", because the rest of the macro is. The bitcell and sense-amplifier rows are judged on the schematic, as the specification asks.
 
 | Row | Limit | Netlist | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|---|
-| Read access, CLK to the last Q crossing | at most 4.0 ns | extracted column | 1.368 | 2.029 | 1.099 | 1.696 | 1.115 |
+| Read access, CLK to the last Q crossing | at most 4.0 ns | extracted column | 1.323 | 1.988 | 1.050 | 1.627 | 1.063 |
 | Checkerboard and inverse, errors | 0 | extracted column | 0 | 0 | 0 | 0 | 0 |
 | Checkerboard and inverse at 200 MHz, errors (stretch) | 0 | extracted column | 0 | | | | |
 | Sense offset sigma, 30 samples (mV) | at most 15 | schematic | 5.69 | 5.47 | 5.79 | 5.54 | 5.88 |
-| Bitline split at sense enable (mV) | at least 120 | extracted column | 548 | 474 | 684 | 526 | 563 |
+| Bitline split at sense enable (mV) | at least 120 | extracted column | 493 | 423 | 648 | 495 | 490 |
 | Read SNM, mean minus three sigma, 30 samples (mV) | at least 80 | schematic | 245 | 273 | 173 | 146 | 342 |
-| Write trip, mean minus three sigma, 30 samples (mV) | at least 250 | schematic | 723 | 544 | 911 | 714 | 734 |
+| Write trip, mean minus three sigma, 30 samples (mV) | at least 250 | schematic | 723 | 543 | 911 | 714 | 734 |
 | Write power at 100 MHz (mW) | at most 0.7 | extracted column | 0.629 | | | | |
-| Standby current, clock stopped (uA, stretch) | at most 2 at ff | extracted column | | | 0.201 | | |
-| Model against transistors, read access error (%) | at most 15 | model, extracted column | 1.52 | 0.15 | 0.89 | 0.05 | 1.09 |
+| Standby current, clock stopped, 1.9 to 2.0 us after the last access (uA, stretch) | at most 2 at ff | extracted column | | | 0.109 | | |
+| Model against transistors, read access error (%) | at most 15 | model, extracted column | 0.51 | 0.16 | 0.29 | 0.65 | 0.74 |
 | March C- controller around the model, wrong verdicts | 0 | controller, Icarus | 0 | | | | |
 | Controller reset test, unknown outputs | 0 | controller, Icarus | 0 | | | | |
 | Controller setup slack, slow corner, 5% derate (ns) | at least 0 | routed controller | 2.595 | | | | |
 | Controller hold slack, fast corner, 5% derate (ns) | at least 0 | routed controller | 0.125 | | | | |
 | Controller routing violations | 0 | routed controller | 0 | | | | |
-| Column split, column configuration (mV) | at least 120 | extracted column | 526 | 474 | 679 | 539 | 525 |
+| Column split, column configuration (mV) | at least 120 | extracted column | 494 | 431 | 648 | 501 | 489 |
 | Read errors (own row) | 0 | extracted column | 0 | 0 | 0 | 0 | 0 |
 | Read accesses with a wrong wordline (own row) | 0 | extracted column | 0 | 0 | 0 | 0 | 0 |
-| Precharge off to first wordline (ns, own row) | at least 0.1 | extracted column | 0.251 | 0.405 | 0.179 | 0.315 | 0.201 |
+| Precharge off to first wordline (ns, own row) | at least 0.1 | extracted column | 0.244 | 0.398 | 0.169 | 0.311 | 0.193 |
 | Time with two wordlines high (ns, own row) | 0 | extracted column | 0 | 0 | 0 | 0 | 0 |
 | Time with WEN and SAE both high (ns, own row) | 0 | extracted column | 0 | 0 | 0 | 0 | 0 |
-| Split against the offset budget (mV, own row) | at least 150 | extracted column | 548 | 474 | 684 | 526 | 563 |
-| Model read access (ns, own row) | at most 4.0 | model | 1.347 | 2.032 | 1.089 | 1.697 | 1.103 |
-| Model split at sense enable (mV, own row) | at least 150 | model | 565 | 518 | 711 | 571 | 586 |
+| Split against the offset budget (mV, own row) | at least 150 | extracted column | 493 | 423 | 648 | 495 | 490 |
+| Model read access (ns, own row) | at most 4.0 | model | 1.330 | 1.991 | 1.053 | 1.638 | 1.071 |
+| Model split at sense enable (mV, own row) | at least 150 | model | 512 | 478 | 667 | 516 | 514 |
 | Leakage of one cell (nA, own row) | at most 3.9 at ff | schematic | | | 0.129 | | |
+| Standby 0.9 to 1.0 us against 1.9 to 2.0 us after the last access (%, own row) | at most 5 at ff | extracted column | | | 2.8 | | |
 
 The controller's rows are judged once: its bench and reset test run at zero delay, and its flow times its own slow (`ss_n40C_1v60`) and fast (`ff_n40C_1v95`) Liberty corners in one run. The controller synthesises to 186 cells of `sky130_fd_sc_hd`, with 40 flip-flops, and is placed and routed as 296 instances on a core of 4,723 um2 at 55% utilisation. Its reference is in the controller notes (`doc/self_test.rst`).
 
-Every row of the specification is met at every corner, the standby stretch row included. The column configuration (`signoff/column.toml`) ended SIGNOFF PASS with zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match of 122 devices and 25 ports, and its split row met at every corner. Its read bench differs from the macro's only in that the kit's standard cells of the bench and input latches are extracted from the kit's layouts there. The five planted faults were caught: `narrow_wordline_pullup` by `bitline_split`, `half_decoder` by `read_wordline`, `long_sense_enable_driver` by `model_access`, `down_elements_upwards` by `bist_bench`, and the layout fault `missing_bitline_contact` by LVS. Both configurations ended SIGNOFF PASS. The pending list of that run held only the datasheet, which has been written since from the run's figures, so the list is now empty.
+The model resolves each read against an offset budget of the offset mean's magnitude plus six sigma plus 30 mV, from 20 fixed-seed mismatch samples of the offset deck at each corner, and prints it as `model.offset_budget_mv`: 71.4 mV at tt, 70.1 at ss, 72.9 at ff, 70.4 at sf and 72.7 at fs in the same run. The datasheet gives the samples' mean and sigma.
+
+Every row of the specification is met at every corner, the standby stretch row included. The column configuration (`signoff/column.toml`) ended SIGNOFF PASS with zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match of 122 devices and 25 ports, and its split row met at every corner. Its read bench differs from the macro's only in that the kit's standard cells of the bench and input latches are extracted from the kit's layouts there. The five planted faults were caught: `narrow_wordline_pullup` by `bitline_split` (0.16 mV at ss), `half_decoder` by `read_wordline` (5 wrong wordlines at every corner), `long_sense_enable_driver` by `model_access` (4.925 ns at ss), `down_elements_upwards` by `bist_bench`, and the layout fault `missing_bitline_contact` by LVS. Both configurations ended SIGNOFF PASS, and the pending list was empty.
+
+This run is the first with the finer step control of the read and pattern benches (under Run time below), which lowered the read access by 2 to 5% and the split by 5 to 13% against the run on commit f5fd713; the circuits did not change. The standby figure now averages 1.9 to 2.0 us after the last access, where the current has settled, in place of 40 to 60 ns, which gave 0.201 uA.
 
 Runs outside CI are recorded in the design notes under Corners, crossings and the weakest cell (30 mismatch samples of the read at sf, least split 347 mV and no read error, and the crossings of the specification's ranges, where every block works and every row holds), made on the circuits before the third to fifth standby attempts, which changed only the clock generator and the sense timer.
 
@@ -93,29 +98,80 @@ Run the model's read against the transistors at one corner, or the controller's 
 
 ## Run time
 
-The CI run of 2026-12-25 on commit f5fd713 was held to two cores of an 8-core machine (`taskset -c 0,1`), as on the smallest machine that CI may run on. The whole of `.ci/run` took 89.9 minutes of wall time and 158 CPU-minutes (user and system time of all its processes, from `/usr/bin/time -v`), against an aim of 30 minutes that it misses by three times, and under the 120-minute limit with 30 minutes to spare. The spec check of `signoff/sram.toml` took 70 minutes of it and its faults 19, while the column configuration ran beside it for its first 16 minutes. Each figure below is the time from the start to the last write of each run's log, with two runs of the macro and, for the first quarter hour, the column's run sharing the two cores, so the early runs are counted a little long.
+The CI run of 2026-12-25 on commit 715f524 was held to two cores of an 8-core machine (`taskset -c 0,1`), as on the smallest machine that CI may run on, while other simulations of the same work ran on the other six cores. The whole of `.ci/run` took 87.8 minutes of wall time and 151 CPU-minutes (user and system time of all its processes, from `/usr/bin/time -v`), against an aim of 30 minutes, and under the 100-minute and 160-CPU-minute bounds that the project keeps. The run before the KLU solver and the present step control, on commit f5fd713, took 89.9 minutes and 158 CPU-minutes held the same way. The spec check of `signoff/sram.toml` took 65 minutes and its faults 22, while the column configuration ran beside it for its first 16 minutes. In the table, the summed minutes add each run's time from the write of its command to the last write of its log, and the span runs from the start of a bench's first run to the end of its last. Two runs of the macro and, for the first quarter hour, the column's run shared the two cores, so the summed minutes count waiting as well.
 
-| Configuration | Bench or check | Runs | Minutes |
-|---|---|---|---|
-| sram | pattern, 5 corners at 100 MHz and tt at 200 MHz | 6 | 79.3 |
-| sram | read | 5 | 13.9 |
-| sram | sense_offset | 150 | 12.1 |
-| sram | snm | 150 | 2.8 |
-| sram | write_trip | 150 | 2.1 |
-| sram | power | 1 | 6.3 |
-| sram | standby | 1 | 3.3 |
-| sram | cell_leakage | 1 | 0.0 |
-| sram | model, 5 corners (block run, offset, Icarus read and transistor read each) | 5 | 10.5 |
-| sram | bist and bist_reset | 2 | 0.0 |
-| sram | bist_flow | 1 | 2.2 |
-| sram | fault `narrow_wordline_pullup` (read) | 5 | 8.0 |
-| sram | fault `half_decoder` (read) | 5 | 8.2 |
-| sram | fault `long_sense_enable_driver` (model) | 5 | 11.4 |
-| sram | fault `down_elements_upwards` (bist) | 1 | 0.0 |
-| column | read | 5 | 14.9 |
-| column | drc, lvs, pex and the layout fault | | 0.3 |
+| Configuration | Bench or check | Runs | Summed minutes | Span (minutes) | Summed on f5fd713 |
+|---|---|---|---|---|---|
+| sram | pattern, 5 corners at 100 MHz and tt at 200 MHz | 6 | 74.9 | 59.5 | 79.3 |
+| sram | read | 5 | 13.1 | 7.4 | 13.9 |
+| sram | sense_offset | 150 | 7.6 | 7.7 | 12.1 |
+| sram | snm | 150 | 1.5 | 1.6 | 2.8 |
+| sram | write_trip | 150 | 0.8 | 0.5 | 2.1 |
+| sram | power | 1 | 3.7 | 3.7 | 6.3 |
+| sram | standby | 1 | 2.4 | 2.4 | 3.3 |
+| sram | cell_leakage | 1 | 0.0 | 0.0 | 0.0 |
+| sram | model, 5 corners (block run, offset with mismatch off and 20 samples, Icarus read and transistor read each) | 5 | 15.0 | 9.8 | 10.5 |
+| sram | bist and bist_reset | 2 | 0.0 | 0.0 | 0.0 |
+| sram | bist_flow | 1 | 1.8 | 1.8 | 2.2 |
+| sram | fault `narrow_wordline_pullup` (read) | 5 | 13.2 | 7.4 | 8.0 |
+| sram | fault `half_decoder` (read) | 5 | 13.9 | 7.8 | 8.2 |
+| sram | fault `long_sense_enable_driver` (model) | 5 | 26.6 | 14.9 | 11.4 |
+| sram | fault `down_elements_upwards` (bist) | 1 | 0.0 | 0.0 | 0.0 |
+| column | read | 5 | 27.4 | 15.5 | 14.9 |
+| column | drc, lvs, pex and the layout fault | | 0.2 | 0.2 | 0.3 |
 
-The pattern runs are half of the whole, and they are the first place to cut for the 30-minute aim: a copy of the pattern bench with a step cap of 1 ns in place of 0.5 ns, run at tt outside CI on the sources of commit bcceee0, took 1% less time than the bench with the same figures, so it was not taken. A whole-macro run spends one to four minutes setting up the kit's device models before its transient starts, and that setup slows with the number of runs at once, so the `signoff` target gives the macro half the cores on a machine of four or more, and bounds the runs at once by memory as well, because a whole-macro run on the extracted column holds about 2.3 GB (design failure note Sign-off runs killed for memory). Outside CI, `make weakest-cell` took about 59 CPU-minutes and `make crossings` about 20, on the circuits before the third standby attempt.
+KLU halved the time of each transient side by side (below), yet the whole run is only 2% shorter in wall time and 4% in CPU time than the run on commit f5fd713, for three reasons. The pattern bench's tighter truncation-error tolerance made each of its runs about half as long again as with the default tolerance (671 s against 439 s at ff, below), the model bench now runs 20 offset samples at each corner and its block run takes the read's tighter tolerance, which the model fault's five runs repeat, and six other simulations ran on the rest of the machine during this run, as others did during the run on f5fd713; how much they slowed it was not measured. The pattern runs are still half of the whole, and they are the first place to cut for the 30-minute aim. A whole-macro run spends one to four minutes setting up the kit's device models before its transient starts, and that setup slows with the number of runs at once, so the `signoff` target gives the macro half the cores on a machine of four or more, and bounds the runs at once by memory as well, because a whole-macro run on the extracted column holds about 2.3 GB (design failure note Sign-off runs killed for memory). Outside CI, `make weakest-cell` took about 59 CPU-minutes and `make crossings` about 20, on the circuits before the third standby attempt.
+
+### Solver
+
+Every configuration sets `[spice] options = "klu"`, ngspice's sparse KLU solver. Each pair below ran side by side on free cores of the same machine, one thread a run, from two clones of one commit, one of them with the `[spice]` block taken out; the times are wall times of `signoff sim` for one bench at one corner.
+
+| Bench, corner | Commit | Figures with KLU | Figures with the default solver | KLU (s) | Default (s) |
+|---|---|---|---|---|---|
+| read, tt | 08f2a6d | 1.3233 ns, 493.33 mV, 0 errors | the same | 105 | 182 |
+| read, ss | 08f2a6d | 1.9878 ns, 423.11 mV, 0 errors | the same | 107 | 210 |
+| pattern, tt, 100 MHz | 715f524 | 0 errors, gap 0.2443 ns, no overlaps | the same, every one of 1,736 measured values equal to 7 digits but 2 level samples | 737 | 1520 |
+| pattern, ss, 100 MHz | 715f524 | 0 errors, gap 0.3975 ns, no overlaps | the same, as at tt | 767 | 1573 |
+| model, tt | 715f524 | access 1.330 ns against 1.3233 ns (0.51%), budget 71.42 mV (mean 2.118, sigma 6.550 mV) | access and error the same, budget 71.43 mV (mean 2.116, sigma 6.552 mV) | 227 | 326 |
+| column's read, tt | 715f524 | 1.3252 ns, 493.52 mV, 0 errors | the same | 114 | 200 |
+| column's read, ss | 715f524 | 1.9891 ns, 431.17 mV, 0 errors | the same | 120 | 236 |
+
+Every row's figure held, so KLU stays in both configurations and in the passives trial, which was not run side by side. The model's offset samples differ in the fourth digit, which moves the budget by 0.01 mV.
+
+### Time step
+
+The read bench caps its step at 100 ps and sets ngspice's truncation-error tolerance `trtol` to 1 in place of its default of 7, and the model's block run does the same. Its figures were compared with a 10 ps cap as the reference, with KLU, at tt and ss on the sources of commit 81ce6e7, whose read deck and circuits are those of the present read but for the step control (design failure note Read figures from too coarse a time step).
+
+| Step control | Access, tt (ns) | Split, tt (mV) | Access, ss (ns) | Split, ss (mV) |
+|---|---|---|---|---|
+| 10 ps cap, reference | 1.3180 | 485.85 | 1.9833 | 418.28 |
+| 100 ps cap, trapezoidal, as on commit bbc8266 | 1.3678 (+3.8%) | 547.87 (+12.8%) | 2.0289 (+2.3%) | 473.86 (+13.3%) |
+| 100 ps cap, gear | 1.3349 (+1.3%) | 522.03 (+7.4%) | | |
+| 50 ps cap, gear | 1.3356 (+1.3%) | 525.54 (+8.2%) | | |
+| 50 ps cap | 1.3413 (+1.8%) | 507.42 (+4.4%) | | |
+| 40 ps cap | 1.3511 (+2.5%) | 498.30 (+2.6%) | | |
+| 35 ps cap | 1.3466 (+2.2%) | 503.56 (+3.6%) | 1.9999 (+0.8%) | 432.43 (+3.4%) |
+| 25 ps cap | 1.3323 (+1.1%) | 490.19 (+0.9%) | 1.9866 (+0.2%) | 422.08 (+0.9%) |
+| 100 ps cap, `trtol=1`, chosen | 1.3233 (+0.4%) | 493.33 (+1.5%) | 1.9878 (+0.2%) | 423.11 (+1.2%) |
+
+Side by side at tt the 25 ps cap took 157 s and the chosen control 114 s. The read plot of the datasheet, made with the chosen control, holds 104 time points in the 3.5 ns around the read of word 10, against 52 with the old cap and 356 with the reference, and Q rises to 1.804 V where the old cap showed it ringing to 1.963 V.
+
+The pattern bench caps its step at 0.5 ns and sets `trtol` to 2. Its only figure that is not a count is the gap from precharge off to the first wordline, compared at ff at 200 MHz on the circuits of commit bbc8266, which have not changed since, with KLU; every run gave 0 errors and no overlaps.
+
+| Step control | Gap (ns) | Time (s) |
+|---|---|---|
+| 10 ps cap, reference | 0.1658 | |
+| 0.5 ns cap, as on commit bbc8266 | 0.1786 (+7.7%) | 439 |
+| 100 ps cap | 0.1786 (+7.7%) | 492 |
+| 25 ps cap | 0.1700 (+2.5%) | |
+| 0.5 ns cap, gear | 0.1699 (+2.4%) | 632 |
+| 0.5 ns cap, `trtol=3` | 0.1699 (+2.4%) | 598 |
+| 0.5 ns cap, `trtol=2`, chosen | 0.1682 (+1.4%) | 671 |
+| 0.5 ns cap, `trtol=1` | 0.1663 (+0.3%) | 868 |
+
+The times in this table and of the 25 ps read cap are of runs side by side with the chosen control on the same machine; the references and the 25 ps pattern cap ran beside other work and their times are not given.
+
+The power bench keeps its 0.5 ns cap and the default tolerance: at tt on commit eb0a437 it gave 0.6288 mW against 0.6280 mW with a 10 ps cap (+0.1%, 241 s against 1595 s), and 0.6272 mW with `trtol=2` (351 s). The standby bench caps its step at 2 ns, and a copy with a 0.5 ns cap gave both of its windows within 0.1% at ff in twice the time. The write and bitcell benches were not compared.
 
 ## Layout of the repository
 
