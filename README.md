@@ -130,8 +130,8 @@ Every configuration sets `[spice] options = "klu"`, ngspice's sparse KLU solver.
 |---|---|---|---|---|---|
 | read, tt | 08f2a6d | 1.3233 ns, 493.33 mV, 0 errors | the same | 105 | 182 |
 | read, ss | 08f2a6d | 1.9878 ns, 423.11 mV, 0 errors | the same | 107 | 210 |
-| pattern, tt, 100 MHz | 715f524 | 0 errors, gap 0.2443 ns, no overlaps | the same, every one of 1,736 measured values equal to 7 digits but 2 level samples | 737 | 1520 |
-| pattern, ss, 100 MHz | 715f524 | 0 errors, gap 0.3975 ns, no overlaps | the same, as at tt | 767 | 1573 |
+| pattern, tt, 100 MHz | 715f524 | 0 errors, gap 0.2443 ns, no overlaps | the same; 13 of its 1,736 measured values differ, all of them output levels, by at most 1e-14 V | 737 | 1520 |
+| pattern, ss, 100 MHz | 715f524 | 0 errors, gap 0.3975 ns, no overlaps | the same; 114 of 1,736 values differ, output levels and wordline peaks under 0.3 V, by at most 4e-8 V, and every peak above 0.3 V is the same to 7 digits | 767 | 1573 |
 | model, tt | 715f524 | access 1.330 ns against 1.3233 ns (0.51%), budget 71.42 mV (mean 2.118, sigma 6.550 mV) | access and error the same, budget 71.43 mV (mean 2.116, sigma 6.552 mV) | 227 | 326 |
 | column's read, tt | 715f524 | 1.3252 ns, 493.52 mV, 0 errors | the same | 114 | 200 |
 | column's read, ss | 715f524 | 1.9891 ns, 431.17 mV, 0 errors | the same | 120 | 236 |
@@ -171,7 +171,7 @@ The pattern bench caps its step at 0.5 ns and sets `trtol` to 2. Its only figure
 
 The times in this table and of the 25 ps read cap are of runs side by side with the chosen control on the same machine; the references and the 25 ps pattern cap ran beside other work and their times are not given.
 
-The power bench keeps its 0.5 ns cap and the default tolerance: at tt on commit eb0a437 it gave 0.6288 mW against 0.6280 mW with a 10 ps cap (+0.1%, 241 s against 1595 s), and 0.6272 mW with `trtol=2` (351 s). The standby bench caps its step at 2 ns, and a copy with a 0.5 ns cap gave both of its windows within 0.1% at ff in twice the time. The write and bitcell benches were not compared.
+The power bench keeps its 0.5 ns cap and the default tolerance: at tt on the sources of commit eb0a437 it gave 0.6288 mW against 0.6280 mW with a 10 ps cap (+0.1%, 241 s against 1595 s), and 0.6272 mW with `trtol=2` (351 s). The standby bench caps its step at 2 ns, and a copy with a 0.5 ns cap gave both of its windows within 0.1% at ff in twice the time. The write and bitcell benches were not compared.
 
 ## Layout of the repository
 
