@@ -98,7 +98,7 @@ Run the model's read against the transistors at one corner, or the controller's 
 
 ## Run time
 
-The CI run of 2026-12-25 on commit 715f524 was held to two cores of an 8-core machine (`taskset -c 0,1`), as on the smallest machine that CI may run on, while other simulations of the same work ran on the other six cores. The whole of `.ci/run` took 87.8 minutes of wall time and 151 CPU-minutes (user and system time of all its processes, from `/usr/bin/time -v`), against an aim of 30 minutes, and under the 100-minute and 160-CPU-minute bounds that the project keeps. The run before the KLU solver and the present step control, on commit f5fd713, took 89.9 minutes and 158 CPU-minutes held the same way. The spec check of `signoff/sram.toml` took 65 minutes and its faults 22, while the column configuration ran beside it for its first 16 minutes. In the table, the summed minutes add each run's time from the write of its command to the last write of its log, and the span runs from the start of a bench's first run to the end of its last. Two runs of the macro and, for the first quarter hour, the column's run shared the two cores, so the summed minutes count waiting as well.
+The CI run of 2026-12-25 on commit 715f524 was held to two cores of an 8-core machine (`taskset -c 0,1`), as on the smallest machine that CI may run on, while other simulations of the same work ran on the other six cores. The whole of `.ci/run` took 87.8 minutes of wall time and 151 CPU-minutes (user and system time of all its processes, from `/usr/bin/time -v`), against an aim of 30 minutes, and under the 100-minute and 160-CPU-minute bounds that the project keeps. A second CI run on commit 55105db, which differs from 715f524 only in the model bench's working folder and in documents, was held the same way with the rest of the machine idle, and took 88.8 minutes and 151 CPU-minutes with the same figures, both configurations at SIGNOFF PASS and the same faults caught. The run before the KLU solver and the present step control, on commit f5fd713, took 89.9 minutes and 158 CPU-minutes held the same way. The spec check of `signoff/sram.toml` took 65 minutes and its faults 22, while the column configuration ran beside it for its first 16 minutes. In the table, the summed minutes add each run's time from the write of its command to the last write of its log, and the span runs from the start of a bench's first run to the end of its last. Two runs of the macro and, for the first quarter hour, the column's run shared the two cores, so the summed minutes count waiting as well.
 
 | Configuration | Bench or check | Runs | Summed minutes | Span (minutes) | Summed on f5fd713 |
 |---|---|---|---|---|---|
@@ -120,7 +120,7 @@ The CI run of 2026-12-25 on commit 715f524 was held to two cores of an 8-core ma
 | column | read | 5 | 27.4 | 15.5 | 14.9 |
 | column | drc, lvs, pex and the layout fault | | 0.2 | 0.2 | 0.3 |
 
-KLU halved the time of each transient side by side (below), yet the whole run is only 2% shorter in wall time and 4% in CPU time than the run on commit f5fd713, for three reasons. The pattern bench's tighter truncation-error tolerance made each of its runs about half as long again as with the default tolerance (671 s against 439 s at ff, below), the model bench now runs 20 offset samples at each corner and its block run takes the read's tighter tolerance, which the model fault's five runs repeat, and six other simulations ran on the rest of the machine during this run, as others did during the run on f5fd713; how much they slowed it was not measured. The pattern runs are still half of the whole, and they are the first place to cut for the 30-minute aim. A whole-macro run spends one to four minutes setting up the kit's device models before its transient starts, and that setup slows with the number of runs at once, so the `signoff` target gives the macro half the cores on a machine of four or more, and bounds the runs at once by memory as well, because a whole-macro run on the extracted column holds about 2.3 GB (design failure note Sign-off runs killed for memory). Outside CI, `make weakest-cell` took about 59 CPU-minutes and `make crossings` about 20, on the circuits before the third standby attempt.
+KLU halved the time of each transient side by side (below), yet the whole run is only 2% shorter in wall time and 4% in CPU time than the run on commit f5fd713, for two reasons. The pattern bench's tighter truncation-error tolerance made each of its runs about half as long again as with the default tolerance (671 s against 439 s at ff, below), the model bench now runs 20 offset samples at each corner and its block run takes the read's tighter tolerance, which the model fault's five runs repeat. The six other simulations on the rest of the machine did not slow the first run, as the second shows. The pattern runs are still half of the whole, and they are the first place to cut for the 30-minute aim. A whole-macro run spends one to four minutes setting up the kit's device models before its transient starts, and that setup slows with the number of runs at once, so the `signoff` target gives the macro half the cores on a machine of four or more, and bounds the runs at once by memory as well, because a whole-macro run on the extracted column holds about 2.3 GB (design failure note Sign-off runs killed for memory). Outside CI, `make weakest-cell` took about 59 CPU-minutes and `make crossings` about 20, on the circuits before the third standby attempt.
 
 ### Solver
 
