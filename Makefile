@@ -11,7 +11,7 @@ MODEL_DECK := benches/model_timing.sp
 
 JOBS ?= 4
 
-.PHONY: all netlists array stimulus check-generated unit signoff test clean weakest-cell crossings layout plot-layout datasheet-plots
+.PHONY: all netlists array stimulus check-generated unit signoff test clean weakest-cell crossings hold-sweep layout plot-layout datasheet-plots
 
 all: netlists array stimulus $(MODEL_DECK)
 
@@ -100,6 +100,11 @@ crossings: netlists array layout
 	signoff sim signoff/sram.toml sense_offset snm write_trip read --corner ff --at temp=-40 -j $(JOBS) --out build/crossing_ff_cold
 	signoff sim signoff/sram.toml sense_offset snm write_trip read --corner ff --at temp=105 --at vdd=1.62 -j $(JOBS) --out build/crossing_ff_hot_low
 	signoff sim trials/passives.toml read -j $(JOBS) --out build/crossing_passives
+
+# Both corners run in one call, so that they share one copy of the netlists.
+hold-sweep: netlists array layout
+	rm -rf build/hold_sweep
+	signoff sim trials/hold.toml hold --corner ss,ff --at hold_ns=0.3,0.275,0.25,0.225,0.2,0.175,0.15,0.125,0.1,0.05,0 -j $(JOBS) --out build/hold_sweep
 
 clean:
 	rm -rf build

@@ -56,6 +56,7 @@ let drive_overlap_ns = drive*1e9
 let wordline_errors = 0
 let data_errors = 0
 let gap = 10
+let release = 10
 let k = 0
 while k < 64
   let phase = floor(k/16)
@@ -83,6 +84,15 @@ while k < 64
     end
   end
 
+  * after a write, precharge must wait until the write drivers have let go
+  if phase = 0 or phase = 2
+    meas tran write_off when v(xdut.wen)=0.45 fall=1 td=$&start
+    meas tran precharge_on when v(xdut.pchb)=$&pchb_off fall=1 td=$&start
+    if precharge_on - write_off lt release
+      let release = precharge_on - write_off
+    end
+  end
+
   * reads are judged at the next rising edge
   if phase = 1 or phase = 3
     let sample = first_rise + (k + 1)*period
@@ -103,7 +113,8 @@ end
 
 let errors = wordline_errors + data_errors
 let precharge_to_wordline_ns = gap*1e9
+let write_to_precharge_ns = release*1e9
 print errors data_errors wordline_errors
-print precharge_to_wordline_ns wordline_overlap_ns drive_overlap_ns
+print precharge_to_wordline_ns write_to_precharge_ns wordline_overlap_ns drive_overlap_ns
 .endc
 .end

@@ -48,10 +48,35 @@ While CLK is low the bitlines are precharged to VDD and the input latches are tr
    Q       ==old===========X=====new word==========================
                 |<-- read access -->|
 
-Setup and hold
---------------
+Pin rules
+---------
 
 A, WE and D must be stable from 0.5 ns before the rising edge of CLK to 0.3 ns after it, at the pins. The pattern bench changes the inputs at exactly these times, every address bit, WE and data bit meeting both edges, and writes and reads the checkerboard and its inverse without error at all five corners (``pattern_typical`` and ``pattern`` in the table of figures). The bench places its edges by the delay of its ``sky130_fd_sc_hd__buf_2`` drivers at tt (0.13 ns), so at the slow corners the applied setup is a little shorter and the applied hold a little longer than these figures.
+
+The input latches close when LATCH falls, one NMOS after the clock buffers, and LATCH crosses half swing 0.252 ns after CLK at ss and 0.166 ns at ff. The hold bench (``make hold-sweep``, outside CI) writes and reads two words with A, WE and D changing a set time after each rising edge, and sweeps that time in steps of 25 ps at ss and ff. A falling input is the first to get through, and it is timed at the pin from CLK at half swing to A0 at half swing. The hold margin is the 0.3 ns of this datasheet less the least hold at the pins that still passed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Least passing hold at the pins (ns)
+     - First failing hold at the pins (ns)
+     - LATCH fall after CLK (ns)
+     - Hold margin (ns)
+   * - ss
+     - 0.227
+     - 0.202
+     - 0.252
+     - 0.073
+   * - ff
+     - 0.165
+     - 0.140
+     - 0.166
+     - 0.135
+
+These figures come from ``make hold-sweep`` on the circuits of this release, run before the CI run named under Figures. A failing hold raises the wordline of the next address in the cycle before it, so every read of that bench fails (32 wrong bits and 4 wrong wordlines).
+
+The standby row of the specification is measured with CLK stopped low, which is the state this macro is meant to be left in: the bitlines are precharged and no wordline is up. CLK may also be stopped high after an access. The wordline and sense enable of the last access then stay up, and the macro draws 0.181 uA at ff and 105 C against 0.109 uA with CLK low (bench ``standby_high``, row ``standby_clock_high``). Q holds its word with CLK at either level.
 
 Figures
 -------
@@ -60,7 +85,7 @@ Every row of ``signoff/sram.toml`` and ``signoff/column.toml`` is listed below w
 
 .. include:: figures.rst
 
-The limits are those of the specification, except the project's own rows ``precharge_before_wordline``, ``wordline_overlap``, ``drive_overlap``, ``read_errors``, ``read_wordline``, ``split_over_offset_budget``, ``model_access``, ``model_split``, ``cell_leakage`` and ``standby_settled``. The standby row and the 200 MHz pattern are stretch rows.
+The limits are those of the specification, except the project's own rows ``precharge_before_wordline``, ``write_to_precharge``, ``wordline_overlap``, ``drive_overlap``, ``read_errors``, ``read_wordline``, ``split_over_offset_budget``, ``model_access``, ``model_split``, ``cell_leakage``, ``standby_settled``, ``standby_clock_high`` and ``standby_clock_high_settled``. The standby row and the 200 MHz pattern are stretch rows.
 
 Read access
 -----------

@@ -136,3 +136,23 @@ Review of the layout, model and controller plan
      - low (stretch row)
      - Periphery budget of 1 uA and 3.9 nA a cell. Periphery PMOS that are off in standby use longer channels or ``pfet_01v8_hvt``, and the cell keeps ``pfet_01v8`` with a long pull-up.
      - ``cell_leakage`` row at ff; ``standby_leakage`` at ff
+
+Review of the drawn macro plan
+------------------------------
+
+Rows C1 to C4 of this review concern the periphery's layout and the macro's assembly, which are not drawn yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C5
+     - Timed at half swing of WEN, the release of the write drivers could pass with 0.05 ns to spare while precharge and write driver still conducted together, because at ff WEN needs 40 to 55 ps more to fall from 0.99 V to 0.45 V, where the write pull-downs stop.
+     - medium
+     - WEN is timed through 0.45 V, as the wordlines are, against PCHB through VDD - 0.6 V. The PHI2 delay chain of the clock generator was slowed on the edges that start the precharge, because the measure first read -0.086 to -0.143 ns (design failure note Precharge on before the write drivers let go).
+     - ``write_to_precharge`` row on ``pattern.write_to_precharge_ns`` at every corner, in the CI run named in the datasheet

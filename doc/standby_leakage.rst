@@ -99,3 +99,60 @@ A copy of the standby run of attempt 5 with a 0 V source in the supply of each b
      - 0.012
 
 The columns hold most of what is left, 33 nA of it in the 256 cells. The output latches' share is partly not steady leakage, because the nodes between their two off NMOS were still settling in the 20 ns window of these runs. A lone latch drew 3.6 to 4.6 nA in that window and 0.9 to 1.1 nA after 2 us. The split by block has not been repeated in the bench's present windows.
+
+Clock stopped high
+------------------
+
+The specification's standby row names no clock level. A chip that gates its clock high stops the macro in the access phase of its last cycle: after a read, PHI2, the selected wordline and SAE stay up, the precharge is off, and the selected cell of every column holds one bitline near 0 V. Every PMOS whose gate is then high and whose drain is low leaks with its full drain voltage, and none of them leaks with the clock stopped low. The bench ``standby_high`` runs the standby program with one more rising edge, a second read of word 0, after which CLK stays high, and averages the supply current over the same two windows after that edge. The project's row ``standby_clock_high`` holds it to the standby row's 2 uA at ff, and ``standby_clock_high_settled`` holds the two windows within 5%.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 16 22 18
+
+   * - No.
+     - Change
+     - Clock high at ff
+     - Cost
+     - Run
+   * - 0
+     - The design with the clock stopped low at 0.109 uA.
+     - 8.92 uA
+     -
+     - ``standby_high`` at ff on the extracted column, outside CI
+   * - 1
+     - The PMOS of ``clock_gen`` and ``sense_timer`` that are off only while CLK is high go to ``pfet_01v8_hvt``: M1p (at 1.5 times its width), M5bp, M5dp, M6ap, M6cp, M10p and M13p (at 1.5 times) of the clock generator, M1p and M10pa to M10pc of the sense timer. M6ap and M6cp also delay the precharge after a write (design failure note Precharge on before the write drivers let go).
+     - 7.19 uA
+     - read access at ss 2.007 ns against 1.994 ns
+     - ``standby_high`` at ff; a copy of the read bench at every corner; both on the extracted column, outside CI
+   * - 2
+     - As attempt 1, with the precharge devices and the equaliser of ``precharge_write`` on ``pfet_01v8_hvt`` at their widths, tried on netlist copies with the schematic column. With the write pull-ups M9 and M13 on ``pfet_01v8_hvt`` as well it gave 3.89 uA, so they were left as they were.
+     - 3.95 uA on the schematic column, against 7.19 uA for attempt 1 on the same column
+     - not measured
+     - ``standby_high`` at ff on the schematic column, outside CI
+   * - 3
+     - As attempt 2, with the precharge devices drawn on ``pfet_01v8_hvt`` in the column, and the NAND pull-ups of the output latch (M1, M2, M5 and M6) and of the wordline driver (M1, M2, and M3 at 1.5 times its width) on ``pfet_01v8_hvt``.
+     - 0.181 uA, settled within 2.1%
+     - read access at ss 2.029 ns and split 414 mV, against 1.988 ns and 423 mV in the CI run on commit 715f524
+     - ``standby_high`` at ff and ``read`` at ss, on the extracted column, outside CI
+
+Attempt 3 is the design. A copy of the attempt 2 run with a 0 V source in the supply of each block (outside the project's benches) split the current as below. That run read 4.26 uA in all against 3.95 uA without the sources, and the difference has not been traced. The output latches' NAND gates hold one output low while SAE and one sense output are high, with both of their PMOS off, and the selected row's wordline driver holds its NAND output low with all three of its PMOS off. Neither happens with the clock stopped low, where SAE and PHI2 are low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Attempt 2, clock high (uA)
+   * - 16 output latches
+     - 3.721
+   * - predecoders and wordline drivers
+     - 0.395
+   * - 16 columns
+     - 0.110
+   * - ``clock_gen``
+     - 0.020
+   * - 21 input latches
+     - 0.017
+   * - ``sense_timer``
+     - 0.001
+
+A wordline that ends on its own once SAE has fired would also return the bitlines of a clock held high to the supply, and it is the plan's lever for the follow-on macro's power. It was not tried here, because it changes the wordline driver's inputs and the timing of every access, while the high-threshold devices of attempt 3 met the row at no cost in a row.

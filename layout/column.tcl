@@ -45,7 +45,11 @@ proc fet {type w l x y {turn 0}} {
     set key "$type $w $l"
     if {![info exists devices($key)]} {
         box 0 0 0 0
-        magic::gencell sky130::sky130_fd_pr__${type}_01v8 scratch \
+        set device [string map {hvt 01v8_hvt} $type]
+        if {$device eq $type} {
+            set device ${type}_01v8
+        }
+        magic::gencell sky130::sky130_fd_pr__$device scratch \
             w $w l $l nf 1 m 1 guard 0 topc 0 botc 0
         set devices($key) [instance list celldef scratch]
         select cell scratch
@@ -224,41 +228,44 @@ proc sense_amp {} {
     global pitch
     set mid [expr {$pitch / 2}]
 
-    # footer and its sense-enable stack
-    fet nfet 2 0.15 $mid 2.2
-    rect poly [expr {$mid - 0.075}] 0.685 [expr {$mid + 0.075}] 1.2
-    rect poly 2.86 0.685 [expr {$mid + 0.075}] 1.015
-    polycon 3.025 0.85 metal3
-    rect metal1 [expr {$mid + 0.105}] 0.35 [expr {$mid + 0.335}] 1.2
+    # footer, turned so that its gate leaves at both ends to sae
+    fet nfet 2 0.15 $mid 2.2 1
+    rect poly 2.3 2.125 4.9 2.275
+    foreach x {2.3 4.9} {
+        polycon $x 2.2
+        rect metal1 [expr {$x - 0.115}] 0.85 [expr {$x + 0.115}] 2.2
+        up $x 0.85 metal3
+    }
+    rect metal1 [expr {$mid - 0.115}] 0.35 [expr {$mid + 0.115}] 1.98
 
     # tail
     # generated source strips end at the diffusion edge, so they are extended onto the wire
     rect metal1 2.93 3.44 4.27 3.66
     rect metal1 2.93 3.44 3.16 3.85
     rect metal1 4.04 3.44 4.27 3.85
-    rect metal1 [expr {$mid - 0.335}] 3.2 [expr {$mid - 0.105}] 3.66
+    rect metal1 [expr {$mid - 0.115}] 2.42 [expr {$mid + 0.115}] 3.66
 
     # latch and output inverters, mirrored about the centre line
     foreach {x w l} {0.545 0.42 0.15 2.65 2 0.5} {
         fet nfet $w $l $x 4.85
         fet nfet $w $l [expr {$pitch - $x}] 4.85
     }
-    # the output pull-up is centred 25 nm outward, so its longer gate keeps diffusion spacing to the isolation device
-    foreach {x w l} {0.52 0.84 0.2 1.545 1 0.15 2.65 0.84 0.3} {
+    # the output pull-up is centred 55 nm outward to keep poly spacing to the dummy beside the isolation device
+    foreach {x w l} {0.49 0.84 0.2 1.545 1 0.15 2.65 0.84 0.3} {
         fet pfet $w $l $x 7.9
         fet pfet $w $l [expr {$pitch - $x}] 7.9
     }
 
-    # dummy poly at the outer ends of the latch rows
-    foreach {x y half} {1.96 4.85 1.0 2.06 7.9 0.5} {
+    # dummy poly beside the latch nfets and around the isolation devices and latch pfets
+    foreach {x y half} {1.96 4.85 1.0 1.03 7.9 0.5 2.06 7.9 0.5 3.24 7.9 0.5} {
         rect poly [expr {$x - 0.075}] [expr {$y - $half}] [expr {$x + 0.075}] [expr {$y + $half}]
         rect poly [expr {$pitch - $x - 0.075}] [expr {$y - $half}] [expr {$pitch - $x + 0.075}] [expr {$y + $half}]
     }
 
     # shared gates between the n and p rows
-    foreach {x half} {0.545 0.075 2.65 0.165} {
-        set top 7.35
-        set bottom [expr {$half > 0.1 ? 5.98 : 5.19}]
+    # the output gate jogs onto the pull-up's offset gate in the field, because Magic flags a 30 nm
+    # step at the device edge (poly.1a)
+    foreach {x half bottom top} {2.65 0.165 5.98 7.35 0.545 0.075 5.19 7.2 0.49 0.1 7.05 7.35} {
         rect poly [expr {$x - $half}] $bottom [expr {$x + $half}] $top
         rect poly [expr {$pitch - $x - $half}] $bottom [expr {$pitch - $x + $half}] $top
     }
@@ -269,15 +276,28 @@ proc sense_amp {} {
     rect metal1 1.65 7.8 2.47 8.0
     rect metal1 4.73 7.8 5.55 8.0
 
-    # cross-coupling on local interconnect
-    polycon 0.545 6.35 li
-    polycon 4.55 6.35 li
-    rect li 0.545 6.265 4.55 6.435
-    liup 2.305 6.35
-    polycon 2.65 6.95 li
-    polycon 6.655 6.95 li
-    rect li 2.65 6.865 6.655 7.035
-    liup 4.895 6.95
+    # cross-coupling
+    # Each node leaves its output gate and drain on the lower track and reaches the far latch gate
+    # on the upper one. Where the two cross on the centre line, sense_blb steps over on metal1 and
+    # sense_bl carries the same contacts and metal1 pads.
+    foreach {x y} {0.545 6.35 2.65 6.95} {
+        polycon $x $y li
+        polycon [expr {$pitch - $x}] $y li
+    }
+    foreach {x y} {2.305 6.35 3.15 6.35 3.15 6.95} {
+        liup $x $y
+        liup [expr {$pitch - $x}] $y
+    }
+    rect li 0.545 6.265 [expr {$mid + 0.085}] 6.435
+    rect li 4.05 6.265 6.655 6.435
+    rect li [expr {$mid - 0.085}] 6.865 4.55 7.035
+    rect li 2.65 6.865 3.15 7.035
+
+    # crossing, sense_bl on local interconnect and sense_blb on metal1
+    rect li [expr {$mid - 0.085}] 6.265 [expr {$mid + 0.085}] 7.035
+    rect metal1 [expr {$mid - 0.115}] 6.235 4.05 6.465
+    rect metal1 [expr {$mid - 0.115}] 6.235 [expr {$mid + 0.115}] 7.065
+    rect metal1 3.15 6.835 [expr {$mid + 0.115}] 7.065
 
     # outputs leave on metal2 at the lower edge
     foreach x {0.765 6.435} {
@@ -285,6 +305,10 @@ proc sense_amp {} {
         up $x 7.9 metal2
         rect metal2 [expr {$x - 0.1}] 0 [expr {$x + 0.1}] 7.9
     }
+
+    # mirror image of d on the left half, tied to d to keep its coupling to the latch common-mode
+    rect metal2 2.8 0.25 4.4 0.45
+    rect metal2 2.8 0.25 3.0 9.2
 
     # supply straps of the rows
     foreach x {0.325 6.875} {
@@ -327,9 +351,9 @@ proc precharge_write {} {
     fet nfet 2 0.15 5.655 14.55
 
     # precharge and equaliser
-    fet pfet 2 0.15 1.105 18.7
-    fet pfet 1 0.15 2.3 18.7
-    fet pfet 2 0.15 6.095 18.7
+    fet pfet_hvt 2 0.15 1.105 18.7
+    fet pfet_hvt 1 0.15 2.3 18.7
+    fet pfet_hvt 2 0.15 6.095 18.7
 
     # stack midpoints
     foreach y {11.3 14.55} {

@@ -10,12 +10,12 @@ C {ipin.sym} -400 -360 0 0 {name=p3 lab=sae}
 C {opin.sym} -400 -340 0 0 {name=p4 lab=q}
 C {iopin.sym} -400 -320 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -400 -300 0 0 {name=p6 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 0 0 0 {name=M1 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=sae}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=set_n}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 0 120 0 0 {name=M2 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 120 0 0 {name=M2 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 90 0 1 {name=l5 lab=vdd}
 C {lab_pin.sym} -20 120 0 0 {name=l6 lab=out}
 C {lab_pin.sym} 20 150 0 1 {name=l7 lab=set_n}
@@ -31,12 +31,12 @@ C {lab_pin.sym} 20 330 0 1 {name=l13 lab=set_stack}
 C {lab_pin.sym} -20 360 0 0 {name=l14 lab=sae}
 C {lab_pin.sym} 20 390 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 20 360 0 1 {name=l16 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=M5 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 300 0 0 0 {name=M5 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} 280 0 0 0 {name=l18 lab=sae}
 C {lab_pin.sym} 320 30 0 1 {name=l19 lab=reset_n}
 C {lab_pin.sym} 320 0 0 1 {name=l20 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 300 120 0 0 {name=M6 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 300 120 0 0 {name=M6 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 320 90 0 1 {name=l21 lab=vdd}
 C {lab_pin.sym} 280 120 0 0 {name=l22 lab=outb}
 C {lab_pin.sym} 320 150 0 1 {name=l23 lab=reset_n}
@@ -104,3 +104,7 @@ C {lab_pin.sym} 1220 90 0 1 {name=l69 lab=q}
 C {lab_pin.sym} 1180 120 0 0 {name=l70 lab=state_n}
 C {lab_pin.sym} 1220 150 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} 1220 120 0 1 {name=l72 lab=vss}
+T {hvt, off while sae and out are high} 70 -20 0 0 0.2 0.2 {}
+T {hvt} 70 100 0 0 0.2 0.2 {}
+T {hvt, off while sae and outb are high} 370 -20 0 0 0.2 0.2 {}
+T {hvt} 370 100 0 0 0.2 0.2 {}

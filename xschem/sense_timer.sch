@@ -5,30 +5,27 @@ V {}
 S {}
 E {}
 T {sense delay chain} -60 -80 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1p W=0.84 L=0.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 0 0 0 {name=M1p W=0.84 L=0.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 20 30 0 0 {name=l2 lab=delay1}
 C {lab_pin.sym} -20 0 0 1 {name=l3 lab=phi2}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-T {margin over the wordline rise; at L=0.2, because the drawn column split only 190 mv at ss with L=0.15} 60 -20 0 0 0.2 0.2 {}
+T {margin over the wordline rise; at L=0.2, because the drawn column split only 190 mv at ss with L=0.15; hvt, nothing waits for its rise} 60 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 160 0 0 {name=M1n W=0.42 L=0.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 130 0 0 {name=l5 lab=delay1}
 C {lab_pin.sym} 20 190 0 0 {name=l6 lab=vss}
 C {lab_pin.sym} -20 160 0 1 {name=l7 lab=phi2}
 C {lab_pin.sym} 20 160 0 0 {name=l8 lab=vss}
-T {} 60 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 320 0 0 {name=M2p W=0.84 L=0.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 290 0 0 {name=l9 lab=vdd}
 C {lab_pin.sym} 20 350 0 0 {name=l10 lab=phi2_delayed}
 C {lab_pin.sym} -20 320 0 1 {name=l11 lab=delay1}
 C {lab_pin.sym} 20 320 0 0 {name=l12 lab=vdd}
-T {} 60 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 480 0 0 {name=M2n W=0.42 L=0.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 450 0 0 {name=l13 lab=phi2_delayed}
 C {lab_pin.sym} 20 510 0 0 {name=l14 lab=vss}
 C {lab_pin.sym} -20 480 0 1 {name=l15 lab=delay1}
 C {lab_pin.sym} 20 480 0 0 {name=l16 lab=vss}
-T {} 60 460 0 0 0.2 0.2 {}
 T {write enable inverse} 240 -80 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=M9p W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 0 {name=l65 lab=vdd}
@@ -41,26 +38,25 @@ C {lab_pin.sym} 320 130 0 0 {name=l69 lab=web}
 C {lab_pin.sym} 320 190 0 0 {name=l70 lab=vss}
 C {lab_pin.sym} 280 160 0 1 {name=l71 lab=we}
 C {lab_pin.sym} 320 160 0 0 {name=l72 lab=vss}
-T {} 360 140 0 0 0.2 0.2 {}
 T {sense enable nand} 540 -80 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=M10pa W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 0 0 0 {name=M10pa W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l73 lab=vdd}
 C {lab_pin.sym} 620 30 0 0 {name=l74 lab=sae_n}
 C {lab_pin.sym} 580 0 0 1 {name=l75 lab=phi2_delayed}
 C {lab_pin.sym} 620 0 0 0 {name=l76 lab=vdd}
-T {drives sae inverter and iso nand} 660 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 160 0 0 {name=M10pb W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {drives sae inverter and iso nand, hvt because it is off while clk is high} 660 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 160 0 0 {name=M10pb W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 620 130 0 0 {name=l77 lab=vdd}
 C {lab_pin.sym} 620 190 0 0 {name=l78 lab=sae_n}
 C {lab_pin.sym} 580 160 0 1 {name=l79 lab=phi2}
 C {lab_pin.sym} 620 160 0 0 {name=l80 lab=vdd}
-T {drives sae inverter and iso nand} 660 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 320 0 0 {name=M10pc W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {drives sae inverter and iso nand, hvt because it is off while clk is high} 660 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 320 0 0 {name=M10pc W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 620 290 0 0 {name=l81 lab=vdd}
 C {lab_pin.sym} 620 350 0 0 {name=l82 lab=sae_n}
 C {lab_pin.sym} 580 320 0 1 {name=l83 lab=web}
 C {lab_pin.sym} 620 320 0 0 {name=l84 lab=vdd}
-T {drives sae inverter and iso nand} 660 300 0 0 0.2 0.2 {}
+T {drives sae inverter and iso nand, hvt because it is off while clk is high} 660 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 480 0 0 {name=M10na W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 450 0 0 {name=l85 lab=sae_n}
 C {lab_pin.sym} 620 510 0 0 {name=l86 lab=n_101}
@@ -116,7 +112,6 @@ C {lab_pin.sym} 1220 130 0 0 {name=l117 lab=sae}
 C {lab_pin.sym} 1220 190 0 0 {name=l118 lab=vss}
 C {lab_pin.sym} 1180 160 0 1 {name=l119 lab=sae_n}
 C {lab_pin.sym} 1220 160 0 0 {name=l120 lab=vss}
-T {} 1260 140 0 0 0.2 0.2 {}
 T {iso driver} 1440 -80 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1500 0 0 0 {name=M13pa W=9 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 0 {name=l121 lab=vdd}
@@ -135,13 +130,11 @@ C {lab_pin.sym} 1520 290 0 0 {name=l129 lab=iso}
 C {lab_pin.sym} 1520 350 0 0 {name=l130 lab=n_13}
 C {lab_pin.sym} 1480 320 0 1 {name=l131 lab=sae_n}
 C {lab_pin.sym} 1520 320 0 0 {name=l132 lab=vss}
-T {} 1560 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 480 0 0 {name=M13nb W=8 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 450 0 0 {name=l133 lab=n_13}
 C {lab_pin.sym} 1520 510 0 0 {name=l134 lab=vss}
 C {lab_pin.sym} 1480 480 0 1 {name=l135 lab=wen_n}
 C {lab_pin.sym} 1520 480 0 0 {name=l136 lab=vss}
-T {} 1560 460 0 0 0.2 0.2 {}
 T {wen driver} 1740 -80 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1800 0 0 0 {name=M14p W=9 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 0 {name=l137 lab=vdd}
@@ -154,7 +147,6 @@ C {lab_pin.sym} 1820 130 0 0 {name=l141 lab=wen}
 C {lab_pin.sym} 1820 190 0 0 {name=l142 lab=vss}
 C {lab_pin.sym} 1780 160 0 1 {name=l143 lab=wen_n}
 C {lab_pin.sym} 1820 160 0 0 {name=l144 lab=vss}
-T {} 1860 140 0 0 0.2 0.2 {}
 C {ipin.sym} -300 -300 0 0 {name=p1 lab=phi2}
 C {ipin.sym} -300 -280 0 0 {name=p2 lab=we}
 C {opin.sym} -300 -260 0 0 {name=p3 lab=sae}

@@ -10,22 +10,22 @@ C {ipin.sym} -400 -360 0 0 {name=p3 lab=phi2}
 C {opin.sym} -400 -340 0 0 {name=p4 lab=wl}
 C {iopin.sym} -400 -320 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -400 -300 0 0 {name=p6 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 0 0 0 {name=M1 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=pa}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=wl_n}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=M2 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 300 0 0 0 {name=M2 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=vdd}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=pb}
 C {lab_pin.sym} 320 30 0 1 {name=l7 lab=wl_n}
 C {lab_pin.sym} 320 0 0 1 {name=l8 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=M3 W=1.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 0 0 0 {name=M3 W=2.25 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l9 lab=vdd}
 C {lab_pin.sym} 580 0 0 0 {name=l10 lab=phi2}
 C {lab_pin.sym} 620 30 0 1 {name=l11 lab=wl_n}
 C {lab_pin.sym} 620 0 0 1 {name=l12 lab=vdd}
-T {quick wordline fall ahead of precharge} 670 -10 0 0 0.2 0.2 {}
+T {quick wordline fall ahead of precharge, hvt at 1.5x} 670 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 150 0 0 {name=M4 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 120 0 1 {name=l13 lab=wl_n}
 C {lab_pin.sym} -20 150 0 0 {name=l14 lab=phi2}
@@ -54,3 +54,5 @@ C {lab_pin.sym} 280 390 0 0 {name=l30 lab=wl_n}
 C {lab_pin.sym} 320 420 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 320 390 0 1 {name=l32 lab=vss}
 T {holds unselected rows low} 370 380 0 0 0.2 0.2 {}
+T {hvt, the selected row holds its nand pull-ups off while clk is high} 70 -20 0 0 0.2 0.2 {}
+T {hvt} 370 -20 0 0 0.2 0.2 {}

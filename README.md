@@ -69,7 +69,14 @@ Runs outside CI are recorded in the design notes under Corners, crossings and th
 
 The column is drawn by `layout/column.tcl`, a Magic script (`make layout`, written to `build/layout/column.gds`), and `doc/column_layout.png` is made from it by `scripts/plot_column.py` (`make plot-layout`). It is 7.2 um wide, which is the bitcell pitch, and 56.9 um tall. From the bottom edge it holds the sense amplifier, `precharge_write` (to 21.4 um) and 16 bitcells of 7.2 by 2.2 um, mirrored in pairs that share their supply rails and bitline contacts, with well and substrate taps at every pair. BL and BLB run on metal2 as mirror images, and the wordlines, controls and supplies reach both side edges on metal3 and metal1. The 16 abutted columns take 115.2 by 56.9 um (6,560 um2). With a 10 um strip beside them for the row decoder and a 10 um strip below for the clock generator, sense timer and latches, none of which is drawn yet, the macro is estimated at 125 by 67 um, about 8,400 um2.
 
-The sense amplifier's cross-coupled pairs and isolation pair are mirror images about the centre line, each device its own instance, with dummy poly at the outer ends of the latch rows. The row of isolation and output devices is too full at the column edges for dummy poly, and the footer and the latch's crossing wires are not symmetric. Sixteen columns side by side have not been drawn, so their abutment is not checked.
+The sense amplifier's cross-coupled pairs and isolation pair are mirror images about the centre line, each device its own instance. The latch nfets have dummy poly at their outer ends, and every isolation device and latch pfet has poly 0.365 um from its gate on both sides. The footer lies across the centre line with its gate contacted at both ends, and the two cross-coupling wires are mirror images that cross on the centre line, where one steps over on metal1 and the other carries the same contacts and pads. The data line D runs over the right half of the sense amplifier on metal2 on its way to the write driver, so a metal2 line tied to D runs over the left half as its mirror. The extraction of the drawn column (`signoff extract signoff/column.toml column`) gives the wiring capacitance of each pair below, before these changes and after them, on the present layout. Sixteen columns side by side have not been drawn, so their abutment is not checked.
+
+| Net pair | Before (fF) | After (fF) | Difference after |
+|---|---|---|---|
+| Latch nodes, `sense_bl` and `sense_blb` | 2.736, 2.818 | 3.152, 3.155 | 0.1% |
+| Bitlines, BL and BLB | 11.97, 12.16 | 11.99, 12.16 | 1.4% |
+
+The 0.1% of the latch nodes is partly a sum of small differences that cancel: their coupling to D is 0.156 and 0.174 fF, to VSS 0.935 and 0.911 fF and to ISO 0.097 and 0.105 fF. The bitlines' 1.4% comes from `precharge_write`, which was not changed for matching.
 
 ## Use
 
@@ -77,7 +84,7 @@ Only `signoff` judges the macro. It is a tool that the project needs and does no
 
 Run the checkerboard and its inverse at the typical corner, and print the errors and the invariant figures:
 
-    make netlists && signoff sim signoff/sram.toml pattern --corner tt
+    make netlists layout && signoff sim signoff/sram.toml pattern --corner tt
 
 Run the tests, which build every netlist and the column layout, check the generated files, run the unit tests of the measurement scripts and then the whole sign-off of both configurations side by side:
 
@@ -87,7 +94,7 @@ Draw the column and check it alone (DRC, LVS and extraction):
 
     make layout && signoff run signoff/column.toml --only drc,lvs,pex
 
-The runs outside CI are `make weakest-cell` and `make crossings` (`JOBS` sets the cores, 4 by default). `make datasheet-plots` runs a read and a butterfly at tt and the offset samples of every corner, and draws the datasheet's plots with matplotlib, which `.ci/run` does not install (`python3 -m pip install matplotlib`). The datasheet's table of figures is written from the sign-off values of a CI run by `python3 scripts/figure_table.py RUN doc/figures.rst signoff/sram.toml build/signoff/sram/spec/values.csv signoff/column.toml build/signoff/column/spec/values.csv`, which takes each row's limit from the configuration.
+The runs outside CI are `make weakest-cell`, `make crossings` and `make hold-sweep` (`JOBS` sets the cores, 4 by default). `make datasheet-plots` runs a read and a butterfly at tt and the offset samples of every corner, and draws the datasheet's plots with matplotlib, which `.ci/run` does not install (`python3 -m pip install matplotlib`). The datasheet's table of figures is written from the sign-off values of a CI run by `python3 scripts/figure_table.py RUN doc/figures.rst signoff/sram.toml build/signoff/sram/spec/values.csv signoff/column.toml build/signoff/column/spec/values.csv`, which takes each row's limit from the configuration.
 
 Run the model's read against the transistors at one corner, or the controller's testbench and reset test:
 
