@@ -125,7 +125,7 @@ Review of the layout, model and controller plan
      - A model fault that fired SAE from PHI2 ahead of the chain put SAE ahead of the wordline at ss, so the model's split went negative and the transistor read found no Q edge. The model bench then failed instead of catching the fault.
      - medium
      - The model fault must leave both reads resolving. A Q buffer at ten times its length slowed the read at ss only to 3.34 ns, under the 4.0 ns row, so the fault is the SAE driver of the sense timer drawn at ten times its length, which gives 4.925 ns in the model and 4.897 ns on the transistors at ss, both reads resolving (fault run of the CI run of 2026-12-25 on commit 715f524).
-     - fault ``long_sense_enable_driver``, caught by the project's ``model_access`` row on ``model.access_ns``
+     - fault ``long_sense_enable_driver``, caught by the project's ``model_access_slow`` row, ``model.access_ns`` at ss, while ``model_access`` holds the same figure at every corner
    * - B4
      - With the model, the drawn column and the model fault, CI holds about 33 whole-macro transients, 160 to 280 CPU-minutes, and a critical path of 22 to 32 minutes when the two configurations run in turn.
      - medium

@@ -19,6 +19,7 @@ SOURCES = {
     "column_split": "transistors, extracted column",
     "model_read_access": "model against transistors, extracted column",
     "model_access": "model",
+    "model_access_slow": "model",
     "model_split": "model",
     "bist_bench": "controller around the model, Icarus",
     "bist_reset": "controller, Icarus",

@@ -22,48 +22,51 @@ Inputs are latched while CLK is low and must be stable from 0.5 ns before the ri
 
 ## Results
 
-The figures below come from the CI run of 2026-12-25 (`.ci/run` on a clean clone of commit 715f524, with an empty HOME), which ran `signoff run` on both configurations. The datasheet (`doc/datasheet.rst`) gives every row at every corner from the same run. Corners are tt (1.80 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 105 C), sf (1.62 V, 105 C) and fs (1.98 V, -40 C).
+The figures below come from the CI run of 2026-12-26 (`.ci/run` on a clean clone of commit 1946c40, with an empty HOME), which ran `signoff run` on both configurations. The datasheet (`doc/datasheet.rst`) gives every row at every corner from the same run. Corners are tt (1.80 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 105 C), sf (1.62 V, 105 C) and fs (1.98 V, -40 C).
 
 In the whole-macro benches (read, pattern, power, standby and the model's transistor read) all 16 columns are the extracted layout of the drawn column, with capacitance only, and the rest of the macro is simulated from the schematics with estimated wire loads. Each run's netlist says so ("column, extracted by Magic"), although the sign-off table of `signoff/sram.toml` labels these rows "schematic", because the rest of the macro is. The bitcell and sense-amplifier rows are judged on the schematic, as the specification asks.
 
 | Row | Limit | Netlist | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|---|
-| Read access, CLK to the last Q crossing | at most 4.0 ns | extracted column | 1.323 | 1.988 | 1.050 | 1.627 | 1.063 |
+| Read access, CLK to the last Q crossing | at most 4.0 ns | extracted column | 1.353 | 2.029 | 1.077 | 1.668 | 1.092 |
 | Checkerboard and inverse, errors | 0 | extracted column | 0 | 0 | 0 | 0 | 0 |
 | Checkerboard and inverse at 200 MHz, errors (stretch) | 0 | extracted column | 0 | | | | |
-| Sense offset sigma, 30 samples (mV) | at most 15 | schematic | 5.69 | 5.47 | 5.79 | 5.54 | 5.88 |
-| Bitline split at sense enable (mV) | at least 120 | extracted column | 493 | 423 | 648 | 495 | 490 |
+| Sense offset sigma, 30 samples (mV) | at most 15 | schematic | 5.69 | 5.46 | 5.79 | 5.54 | 5.88 |
+| Bitline split at sense enable (mV) | at least 120 | extracted column | 485 | 414 | 642 | 483 | 492 |
 | Read SNM, mean minus three sigma, 30 samples (mV) | at least 80 | schematic | 245 | 273 | 173 | 146 | 342 |
 | Write trip, mean minus three sigma, 30 samples (mV) | at least 250 | schematic | 723 | 543 | 911 | 714 | 734 |
-| Write power at 100 MHz (mW) | at most 0.7 | extracted column | 0.629 | | | | |
-| Standby current, clock stopped, 1.9 to 2.0 us after the last access (uA, stretch) | at most 2 at ff | extracted column | | | 0.109 | | |
-| Model against transistors, read access error (%) | at most 15 | model, extracted column | 0.51 | 0.16 | 0.29 | 0.65 | 0.74 |
+| Write power at 100 MHz (mW) | at most 0.7 | extracted column | 0.639 | | | | |
+| Standby current, clock stopped low, 1.9 to 2.0 us after the last access (uA, stretch) | at most 2 at ff | extracted column | | | 0.109 | | |
+| Model against transistors, read access error (%) | at most 15 | model, extracted column | 0.78 | 0.76 | 0.35 | 0.49 | 0.62 |
 | March C- controller around the model, wrong verdicts | 0 | controller, Icarus | 0 | | | | |
 | Controller reset test, unknown outputs | 0 | controller, Icarus | 0 | | | | |
 | Controller setup slack, slow corner, 5% derate (ns) | at least 0 | routed controller | 2.595 | | | | |
 | Controller hold slack, fast corner, 5% derate (ns) | at least 0 | routed controller | 0.125 | | | | |
 | Controller routing violations | 0 | routed controller | 0 | | | | |
-| Column split, column configuration (mV) | at least 120 | extracted column | 494 | 431 | 648 | 501 | 489 |
+| Column split, column configuration (mV) | at least 120 | extracted column | 485 | 416 | 642 | 486 | 491 |
 | Read errors (own row) | 0 | extracted column | 0 | 0 | 0 | 0 | 0 |
 | Read accesses with a wrong wordline (own row) | 0 | extracted column | 0 | 0 | 0 | 0 | 0 |
-| Precharge off to first wordline (ns, own row) | at least 0.1 | extracted column | 0.244 | 0.398 | 0.169 | 0.311 | 0.193 |
+| Precharge off to first wordline (ns, own row) | at least 0.1 | extracted column | 0.273 | 0.440 | 0.193 | 0.344 | 0.215 |
+| WEN at 0.45 V after a write to PCHB at VDD - 0.6 V (ns, own row) | at least 0.05 | extracted column | 0.199 | 0.340 | 0.128 | 0.316 | 0.106 |
 | Time with two wordlines high (ns, own row) | 0 | extracted column | 0 | 0 | 0 | 0 | 0 |
 | Time with WEN and SAE both high (ns, own row) | 0 | extracted column | 0 | 0 | 0 | 0 | 0 |
-| Split against the offset budget (mV, own row) | at least 150 | extracted column | 493 | 423 | 648 | 495 | 490 |
-| Model read access (ns, own row) | at most 4.0 | model | 1.330 | 1.991 | 1.053 | 1.638 | 1.071 |
-| Model split at sense enable (mV, own row) | at least 150 | model | 512 | 478 | 667 | 516 | 514 |
+| Split against the offset budget (mV, own row) | at least 150 | extracted column | 485 | 414 | 642 | 483 | 492 |
+| Model read access (ns, own row) | at most 4.0 | model | 1.364 | 2.044 | 1.081 | 1.676 | 1.099 |
+| Model split at sense enable (mV, own row) | at least 150 | model | 506 | 464 | 664 | 507 | 515 |
 | Leakage of one cell (nA, own row) | at most 3.9 at ff | schematic | | | 0.129 | | |
-| Standby 0.9 to 1.0 us against 1.9 to 2.0 us after the last access (%, own row) | at most 5 at ff | extracted column | | | 2.8 | | |
+| Standby 0.9 to 1.0 us against 1.9 to 2.0 us after the last access (%, own row) | at most 5 at ff | extracted column | | | 2.7 | | |
+| Standby current, clock stopped high after a read (uA, own row) | at most 2 at ff | extracted column | | | 0.181 | | |
+| Standby with the clock stopped high, 0.9 to 1.0 us against 1.9 to 2.0 us (%, own row) | at most 5 at ff | extracted column | | | 2.1 | | |
 
 The controller's rows are judged once: its bench and reset test run at zero delay, and its flow times its own slow (`ss_n40C_1v60`) and fast (`ff_n40C_1v95`) Liberty corners in one run. The controller synthesises to 186 cells of `sky130_fd_sc_hd`, with 40 flip-flops, and is placed and routed as 296 instances on a core of 4,723 um2 at 55% utilisation. Its reference is in the controller notes (`doc/self_test.rst`).
 
-The model resolves each read against an offset budget of the offset mean's magnitude plus six sigma plus 30 mV, from 20 fixed-seed mismatch samples of the offset deck at each corner, and prints it as `model.offset_budget_mv`: 71.4 mV at tt, 70.1 at ss, 72.9 at ff, 70.4 at sf and 72.7 at fs in the same run. The datasheet gives the samples' mean and sigma.
+The model resolves each read against an offset budget of the offset mean's magnitude plus six sigma plus 30 mV, from 20 fixed-seed mismatch samples of the offset deck at each corner, and prints it as `model.offset_budget_mv`: 71.4 mV at tt, 70.1 at ss, 72.9 at ff, 70.4 at sf and 72.8 at fs in the same run. The datasheet gives the samples' mean and sigma.
 
 Every row of the specification is met at every corner, the standby stretch row included. The column configuration (`signoff/column.toml`) ended SIGNOFF PASS with zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match of 122 devices and 25 ports, and its split row met at every corner. Its read bench differs from the macro's only in that the kit's standard cells of the bench and input latches are extracted from the kit's layouts there. The five planted faults were caught: `narrow_wordline_pullup` by `bitline_split` (0.16 mV at ss), `half_decoder` by `read_wordline` (5 wrong wordlines at every corner), `long_sense_enable_driver` by `model_access` (4.925 ns at ss), `down_elements_upwards` by `bist_bench`, and the layout fault `missing_bitline_contact` by LVS. Both configurations ended SIGNOFF PASS, and the pending list was empty.
 
-This run is the first with the finer step control of the read and pattern benches (under Run time below), which lowered the read access by 2 to 5% and the split by 5 to 13% against the run on commit f5fd713; the circuits did not change. The standby figure now averages 1.9 to 2.0 us after the last access, where the current has settled, in place of 40 to 60 ns, which gave 0.201 uA.
+Against the CI run on commit 715f524, the repairs of this release lengthened the read access by 2.1 to 2.7% and changed the split by -2.4 to +0.4%, and the write power went from 0.629 to 0.639 mW. They hold the precharge off until WEN has fallen after a write (row `write_to_precharge`, design failure note Precharge on before the write drivers let go), put the PMOS that are off with the clock stopped high on `pfet_01v8_hvt` (row `standby_clock_high`, 8.92 uA before them, design notes under Standby leakage), widen the NMOS that closes the input latches (design failure note Input hold resting on the latch's own delay) and mirror the sense amplifier's wiring (under Column layout below). The hold margin from `make hold-sweep`, outside CI, on the circuits of commit 1946c40, is 0.073 ns at ss and 0.135 ns at ff against the 0.3 ns hold, timed at the pins (datasheet, Pin rules).
 
-Runs outside CI are recorded in the design notes under Corners, crossings and the weakest cell (30 mismatch samples of the read at sf, least split 347 mV and no read error, and the crossings of the specification's ranges, where every block works and every row holds), made on the circuits before the third to fifth standby attempts, which changed only the clock generator and the sense timer.
+Runs outside CI are recorded in the design notes under Corners, crossings and the weakest cell (30 mismatch samples of the read at sf, least split 347 mV and no read error, and the crossings of the specification's ranges, where every block works and every row holds), made on the circuits before the third to fifth standby attempts and before the repairs of this release, none of which changed the cell or the sense amplifier's devices.
 
 ## Column layout
 
