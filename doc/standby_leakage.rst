@@ -155,4 +155,4 @@ Attempt 3 is the design. A copy of the attempt 2 run with a 0 V source in the su
    * - ``sense_timer``
      - 0.001
 
-A wordline that ends on its own once SAE has fired would also return the bitlines of a clock held high to the supply, and it is the plan's lever for the follow-on macro's power. It was not tried here, because it changes the wordline driver's inputs and the timing of every access, while the high-threshold devices of attempt 3 met the row, and every row still holds in the CI run of 2026-12-26 on commit 1946c40, which gave 0.181 uA with the clock stopped high and 0.109 uA with it stopped low.
+A wordline that ends on its own once SAE has fired would also return the bitlines of a clock held high to the supply, and it is the plan's lever for the follow-on macro's power. It was not tried here, because it changes the wordline driver's inputs and the timing of every access, while the high-threshold devices of attempt 3 met the row, and every row still holds in the CI run of 2026-12-26 on commit b56a4ed, which gave 0.181 uA with the clock stopped high and 0.109 uA with it stopped low.

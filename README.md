@@ -22,7 +22,7 @@ Inputs are latched while CLK is low and must be stable from 0.5 ns before the ri
 
 ## Results
 
-The figures below come from the CI run of 2026-12-26 (`.ci/run` on a clean clone of commit 1946c40, with an empty HOME), which ran `signoff run` on both configurations. The datasheet (`doc/datasheet.rst`) gives every row at every corner from the same run. Corners are tt (1.80 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 105 C), sf (1.62 V, 105 C) and fs (1.98 V, -40 C).
+The figures below come from the CI run of 2026-12-26 (`.ci/run` on a clean clone of commit b56a4ed, with an empty HOME), which ran `signoff run` on both configurations. The datasheet (`doc/datasheet.rst`) gives every row at every corner from the same run. Corners are tt (1.80 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 105 C), sf (1.62 V, 105 C) and fs (1.98 V, -40 C).
 
 In the whole-macro benches (read, pattern, power, standby and the model's transistor read) all 16 columns are the extracted layout of the drawn column, with capacitance only, and the rest of the macro is simulated from the schematics with estimated wire loads. Each run's netlist says so ("column, extracted by Magic"), although the sign-off table of `signoff/sram.toml` labels these rows "schematic", because the rest of the macro is. The bitcell and sense-amplifier rows are judged on the schematic, as the specification asks.
 
@@ -62,7 +62,7 @@ The controller's rows are judged once: its bench and reset test run at zero dela
 
 The model resolves each read against an offset budget of the offset mean's magnitude plus six sigma plus 30 mV, from 20 fixed-seed mismatch samples of the offset deck at each corner, and prints it as `model.offset_budget_mv`: 71.4 mV at tt, 70.1 at ss, 72.9 at ff, 70.4 at sf and 72.8 at fs in the same run. The datasheet gives the samples' mean and sigma.
 
-Every row of the specification is met at every corner, the standby stretch row included. The column configuration (`signoff/column.toml`) ended SIGNOFF PASS with zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match of 122 devices and 25 ports, and its split row met at every corner. Its read bench differs from the macro's only in that the kit's standard cells of the bench and input latches are extracted from the kit's layouts there. The five planted faults were caught: `narrow_wordline_pullup` by `bitline_split` (0.16 mV at ss), `half_decoder` by `read_wordline` (5 wrong wordlines at every corner), `long_sense_enable_driver` by `model_access` (4.925 ns at ss), `down_elements_upwards` by `bist_bench`, and the layout fault `missing_bitline_contact` by LVS. Both configurations ended SIGNOFF PASS, and the pending list was empty.
+Every row of the specification is met at every corner, the standby stretch row included. The column configuration (`signoff/column.toml`) ended SIGNOFF PASS with zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match of 122 devices and 25 ports, and its split row met at every corner. Its read bench differs from the macro's only in that the kit's standard cells of the bench and input latches are extracted from the kit's layouts there. The five planted faults were caught: `narrow_wordline_pullup` by `bitline_split` (0.04 to 0.73 mV at the five corners), `half_decoder` by `read_wordline` (5 wrong wordlines at every corner), `long_sense_enable_driver` by `model_access_slow`, the model's access at ss alone (5.028 ns), `down_elements_upwards` by `bist_bench`, and the layout fault `missing_bitline_contact` by LVS. Both configurations ended SIGNOFF PASS, and the pending list was empty.
 
 Against the CI run on commit 715f524, the repairs of this release lengthened the read access by 2.1 to 2.7% and changed the split by -2.4 to +0.4%, and the write power went from 0.629 to 0.639 mW. They hold the precharge off until WEN has fallen after a write (row `write_to_precharge`, design failure note Precharge on before the write drivers let go), put the PMOS that are off with the clock stopped high on `pfet_01v8_hvt` (row `standby_clock_high`, 8.92 uA before them, design notes under Standby leakage), widen the NMOS that closes the input latches (design failure note Input hold resting on the latch's own delay) and mirror the sense amplifier's wiring (under Column layout below). The hold margin from `make hold-sweep`, outside CI, on the circuits of commit 1946c40, is 0.073 ns at ss and 0.135 ns at ff against the 0.3 ns hold, timed at the pins (datasheet, Pin rules).
 
@@ -108,27 +108,30 @@ Run the model's read against the transistors at one corner, or the controller's 
 
 ## Run time
 
-The CI run of 2026-12-25 on commit 715f524 was held to two cores of an 8-core machine (`taskset -c 0,1`), as on the smallest machine that CI may run on, while other simulations of the same work ran on the other six cores. The whole of `.ci/run` took 87.8 minutes of wall time and 151 CPU-minutes (user and system time of all its processes, from `/usr/bin/time -v`), against an aim of 30 minutes, and under the 100-minute and 160-CPU-minute bounds that the project keeps. A second CI run on commit 55105db, which differs from 715f524 only in the model bench's working folder and in documents, was held the same way with the rest of the machine idle, and took 88.8 minutes and 151 CPU-minutes with the same figures, both configurations at SIGNOFF PASS and the same faults caught. The run before the KLU solver and the present step control, on commit f5fd713, took 89.9 minutes and 158 CPU-minutes held the same way. The spec check of `signoff/sram.toml` took 65 minutes and its faults 22, while the column configuration ran beside it for its first 16 minutes. In the table, the summed minutes add each run's time from the write of its command to the last write of its log, and the span runs from the start of a bench's first run to the end of its last. Two runs of the macro and, for the first quarter hour, the column's run shared the two cores, so the summed minutes count waiting as well.
+The CI run of 2026-12-26 on commit b56a4ed was held to two cores of an 8-core machine (`taskset -c 0,1`), as on the smallest machine that CI may run on, with the rest of the machine idle. The whole of `.ci/run` took 74.4 minutes of wall time and 138 CPU-minutes (user and system time of all its processes, from `/usr/bin/time -v`), against an aim of 30 minutes, and under the 100-minute and 160-CPU-minute bounds that the project keeps. The run before it, on commit 1946c40, held to the same two cores while a fresh-clone try of the README's main command ran on the other six for its first 20 minutes, gave the same figures and took 93.9 minutes and 162 CPU-minutes, over the CPU bound. The model fault then reran the model bench at all five corners (30.5 summed minutes), while only ss crosses the limit, so commit b56a4ed judges the fault on the project's row `model_access_slow`, the model's access at ss alone, and keeps `model_access` at every corner. The runs on commits 715f524 and 55105db took 87.8 and 88.8 minutes and 151 CPU-minutes each. In the table, the summed minutes add each run's time from the write of its command to the last write of its log, and the span runs from the start of a bench's first run to the end of its last. Two runs of the macro and, for the first quarter hour, the column's run shared the two cores, so the summed minutes count waiting as well.
 
-| Configuration | Bench or check | Runs | Summed minutes | Span (minutes) | Summed on f5fd713 |
+| Configuration | Bench or check | Runs | Summed minutes | Span (minutes) | Summed on 1946c40 |
 |---|---|---|---|---|---|
-| sram | pattern, 5 corners at 100 MHz and tt at 200 MHz | 6 | 74.9 | 59.5 | 79.3 |
-| sram | read | 5 | 13.1 | 7.4 | 13.9 |
-| sram | sense_offset | 150 | 7.6 | 7.7 | 12.1 |
-| sram | snm | 150 | 1.5 | 1.6 | 2.8 |
-| sram | write_trip | 150 | 0.8 | 0.5 | 2.1 |
-| sram | power | 1 | 3.7 | 3.7 | 6.3 |
-| sram | standby | 1 | 2.4 | 2.4 | 3.3 |
+| sram | pattern, 5 corners at 100 MHz and tt at 200 MHz | 6 | 68.8 | 56.2 | 78.2 |
+| sram | read | 5 | 14.4 | 7.4 | 13.8 |
+| sram | sense_offset | 150 | 7.0 | 7.1 | 7.2 |
+| sram | snm | 150 | 1.7 | 1.8 | 1.6 |
+| sram | write_trip | 150 | 1.0 | 0.6 | 1.0 |
+| sram | power | 1 | 3.8 | 3.8 | 4.0 |
+| sram | standby | 1 | 2.6 | 2.6 | 2.4 |
+| sram | standby_high | 1 | 2.3 | 2.3 | 2.8 |
 | sram | cell_leakage | 1 | 0.0 | 0.0 | 0.0 |
-| sram | model, 5 corners (block run, offset with mismatch off and 20 samples, Icarus read and transistor read each) | 5 | 15.0 | 9.8 | 10.5 |
+| sram | model, 5 corners (block run, offset with mismatch off and 20 samples, Icarus read and transistor read each) | 5 | 15.5 | 10.1 | 15.2 |
 | sram | bist and bist_reset | 2 | 0.0 | 0.0 | 0.0 |
-| sram | bist_flow | 1 | 1.8 | 1.8 | 2.2 |
-| sram | fault `narrow_wordline_pullup` (read) | 5 | 13.2 | 7.4 | 8.0 |
-| sram | fault `half_decoder` (read) | 5 | 13.9 | 7.8 | 8.2 |
-| sram | fault `long_sense_enable_driver` (model) | 5 | 26.6 | 14.9 | 11.4 |
+| sram | bist_flow | 1 | 1.9 | 1.9 | 1.6 |
+| sram | fault `narrow_wordline_pullup` (read) | 5 | 14.4 | 8.0 | 15.0 |
+| sram | fault `half_decoder` (read) | 5 | 14.5 | 8.0 | 15.2 |
+| sram | fault `long_sense_enable_driver` (model, at ss alone on b56a4ed) | 1 | 2.9 | 2.9 | 30.5 (5 runs) |
 | sram | fault `down_elements_upwards` (bist) | 1 | 0.0 | 0.0 | 0.0 |
-| column | read | 5 | 27.4 | 15.5 | 14.9 |
-| column | drc, lvs, pex and the layout fault | | 0.2 | 0.2 | 0.3 |
+| column | read | 5 | 25.5 | 14.5 | 25.8 |
+| column | drc, lvs, pex and the layout fault | | 0.3 | 0.3 | 0.3 |
+
+The spec check of `signoff/sram.toml` took 63 minutes and its faults 11. Against the run on commit 1946c40, the pattern runs were 12% shorter in summed time on the same circuits and sources, so a run's time on this machine varies by about a tenth from one run to the next. The paragraphs below were written for the run on commit 715f524 and its comparisons.
 
 KLU halved the time of each transient side by side (below), yet the whole run is only 2% shorter in wall time and 4% in CPU time than the run on commit f5fd713, for two reasons. The pattern bench's tighter truncation-error tolerance made each of its runs about half as long again as with the default tolerance (671 s against 439 s at ff, below), the model bench now runs 20 offset samples at each corner and its block run takes the read's tighter tolerance, which the model fault's five runs repeat. The six other simulations on the rest of the machine did not slow the first run, as the second shows. The pattern runs are still half of the whole, and they are the first place to cut for the 30-minute aim. A whole-macro run spends one to four minutes setting up the kit's device models before its transient starts, and that setup slows with the number of runs at once, so the `signoff` target gives the macro half the cores on a machine of four or more, and bounds the runs at once by memory as well, because a whole-macro run on the extracted column holds about 2.3 GB (design failure note Sign-off runs killed for memory). Outside CI, `make weakest-cell` took about 59 CPU-minutes and `make crossings` about 20, on the circuits before the third standby attempt.
 
@@ -197,7 +200,7 @@ The power bench keeps its 0.5 ns cap and the default tolerance: at tt on the sou
 | `tb` | the controller's testbench, reset test and their runner |
 | `flow` | the controller's OpenROAD flow settings, constraints and run script |
 | `signoff` | sign-off configurations of the macro and the column, the specification's locked limits and the pending list |
-| `trials` | a configuration outside CI for the passives crossing |
+| `trials` | configurations outside CI for the passives crossing and the hold sweep |
 | `scripts` | generators of the array netlists, stimulus and model block run, and the plot and figure-table scripts of the datasheet |
 | `tests` | unit tests of the measurements, the planted faults and the model's typical parameters |
 | `doc` | datasheet, controller reference, design review, notes on corners and standby leakage, notes on design failures, and the plots |
