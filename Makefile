@@ -5,13 +5,13 @@ PYTHON ?= python3
 LEAVES := sense_amp bitcell precharge_write predecoder wl_driver clock_gen sense_timer out_latch
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 ARRAY := spice/column.spice spice/row_decoder.spice spice/sram16x16.spice
-PROGRAMS := pattern power standby
+PROGRAMS := pattern power read_power standby
 STIMULUS := $(PROGRAMS:%=benches/%_stimulus.sp)
 MODEL_DECK := benches/model_timing.sp
 
 JOBS ?= 4
 
-.PHONY: all netlists array stimulus check-generated unit signoff test clean weakest-cell crossings hold-sweep layout plot-layout datasheet-plots
+.PHONY: all netlists array stimulus check-generated unit signoff test clean weakest-cell crossings hold-sweep cycle-sweep clock-sweep read-power layout plot-layout datasheet-plots
 
 all: netlists array stimulus $(MODEL_DECK)
 
@@ -54,8 +54,7 @@ unit:
 # memory (3 GB each) as well as by cores. The column's five reads take one
 # core. The macro takes half the cores from four cores up, and every core
 # below that, because a read at tt spent 193 s with four to six whole-macro
-# runs beside it against 82 s with one, most of it in setting up the kit's
-# device models.
+# runs beside it against 82 s with one. Its own set-up takes 7 to 9 s.
 signoff: netlists check-generated layout
 	@mkdir -p build
 	cores=$$(nproc); runs=$$(awk '/MemAvailable/ {print int($$2 / 3000000)}' /proc/meminfo); \
@@ -105,6 +104,20 @@ crossings: netlists array layout
 hold-sweep: netlists array layout
 	rm -rf build/hold_sweep
 	signoff sim trials/hold.toml hold --corner ss,ff --at hold_ns=0.3,0.275,0.25,0.225,0.2,0.175,0.15,0.125,0.1,0.05,0 -j $(JOBS) --out build/hold_sweep
+
+cycle-sweep: netlists array layout
+	rm -rf build/cycle_sweep
+	signoff sim trials/cycle.toml pattern --corner ss,sf --at period_ns=6,5,4,3.75,3.5,3.25,3,2.75,2.5 -j $(JOBS) --out build/cycle_sweep
+
+# At a 5 ns period, high_ns up to 1.75 sweeps the CLK high time with the low
+# time at 3.25 ns or more, and from 3.25 up sweeps the low time likewise.
+clock-sweep: netlists array layout
+	rm -rf build/clock_sweep
+	signoff sim trials/cycle.toml pattern --corner ss,sf --at period_ns=5 --at high_ns=0.5,0.75,1,1.25,1.5,1.75,3.25,3.5,3.75,4 -j $(JOBS) --out build/clock_sweep
+
+read-power: netlists array layout
+	rm -rf build/read_power
+	signoff sim trials/read_power.toml read_power --corner tt --out build/read_power
 
 clean:
 	rm -rf build

@@ -17,5 +17,6 @@ set num_threads=1
 op
 let leakage_na = -(i(vdd) + i(vbl) + i(vblb))*1e9
 print leakage_na
+rusage all
 .endc
 .end

@@ -134,5 +134,6 @@ let fall_hold_ns = fall_hold*1e9
 let rise_hold_ns = rise_hold*1e9
 
 print errors wordline_errors latch_close_ns fall_hold_ns rise_hold_ns
+rusage all
 .endc
 .end

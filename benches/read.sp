@@ -1,5 +1,10 @@
 read access and bitline split of the 16x16 macro
 .include harness.sp
+
+* Devices whose terminals have not moved are not evaluated again. The model
+* bench drops this line from its copy of the deck.
+.option bypass=1
+
 .param period_ns=10
 .param period={period_ns*1n}
 .param first_rise={period}
@@ -37,10 +42,11 @@ vd15 d15_source 0 pwl(0 0 {t1} 0 {t1+edge} {vdd})
 .csparam period={period}
 .csparam first_rise={first_rise}
 .csparam half={vdd/2}
+.csparam pchb_off={vdd-0.6}
 
 .control
 set num_threads=1
-save v(clk) v(xdut.sae) v(xdut.phi2)
+save v(clk) v(xdut.sae) v(xdut.phi2) v(xdut.pchb) v(xdut.wen)
 + v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7)
 + v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
@@ -140,6 +146,36 @@ foreach cycle 2 3 4
 end
 let split_mv = least*1e3
 
+* precharge off before the wordline rises, on the highest wordline
+let wl_top = v(xdut.wl0)
+foreach row 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let wl_top = (wl_top + v(xdut.wl{$row}) + abs(wl_top - v(xdut.wl{$row})))/2
+end
+let gap = 10
+foreach cycle 0 1 2 3 4
+  let start = first_rise + $cycle*period - 0.3n
+  meas tran precharge_off when v(xdut.pchb)=$&pchb_off rise=1 td=$&start
+  meas tran wordline_on when wl_top=0.45 rise=1 td=$&start
+  if wordline_on - precharge_off lt gap
+    let gap = wordline_on - precharge_off
+  end
+end
+let precharge_to_wordline_ns = gap*1e9
+
+* after a write, precharge waits until the write drivers have let go
+let release = 10
+foreach cycle 0 1
+  let start = first_rise + $cycle*period - 0.3n
+  meas tran write_off when v(xdut.wen)=0.45 fall=1 td=$&start
+  meas tran precharge_on when v(xdut.pchb)=$&pchb_off fall=1 td=$&start
+  if precharge_on - write_off lt release
+    let release = precharge_on - write_off
+  end
+end
+let write_to_precharge_ns = release*1e9
+
 print access_ns split_mv errors wordline_errors
+print precharge_to_wordline_ns write_to_precharge_ns
+rusage all
 .endc
 .end

@@ -40,6 +40,7 @@ alter rforce_q = 1e12
 alter rforce_qb = 1
 dc vforce_qb 0 $top 1m
 wrdata snm_qb_forced.txt v(xdut.q) v(xdut.qb) v(vdd)
+rusage all
 .endc
 
 .end

@@ -32,5 +32,6 @@ let early_ua = -early*1e6
 let leakage_ua = -late*1e6
 let settling_pct = 100*abs(early_ua - leakage_ua)/leakage_ua
 print early_ua leakage_ua settling_pct
+rusage all
 .endc
 .end

@@ -26,6 +26,7 @@ set wr_singlescale
 set wr_vecnames
 tran 1n 2.03u
 wrdata write_trip.txt v(bl) v(xdut.q) v(xdut.qb) v(vdd)
+rusage all
 .endc
 
 .end

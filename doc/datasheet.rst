@@ -76,7 +76,56 @@ The input latches close when LATCH falls, one NMOS after the clock buffers, and 
 
 These figures come from ``make hold-sweep`` on the circuits of commit 1946c40, run before they were committed. A failing hold raises the wordline of the next address in the cycle before it, so every read of that bench fails (32 wrong bits and 4 wrong wordlines).
 
-The standby row of the specification is measured with CLK stopped low, which is the state this macro is meant to be left in: the bitlines are precharged and no wordline is up. CLK may also be stopped high after an access. The wordline and sense enable of the last access then stay up, and the macro draws 0.181 uA at ff and 105 C against 0.109 uA with CLK low (bench ``standby_high``, row ``standby_clock_high``, in the CI run of 2026-12-26 on commit b56a4ed). Q holds its word with CLK at either level.
+The standby row of the specification is measured with CLK stopped low, which is the state this macro is meant to be left in: the bitlines are precharged and no wordline is up. CLK may also be stopped high after an access. The wordline and sense enable of the last access then stay up, and the macro draws 0.181 uA at ff and 105 C against 0.109 uA with CLK low (bench ``standby_high``, row ``standby_clock_high``, in the CI run of 2026-12-26 on commit 8d9ec1f). Q holds its word with CLK at either level.
+
+Clock
+-----
+
+The macro is rated for a cycle time of at least 4.5 ns (222 MHz), with CLK high for at least 1.25 ns and low for at least 2.25 ns. The ratings add 20%, rounded up, to the shortest times with which the pattern bench still wrote and read the checkerboard and its inverse without error at ss and sf, to cover mismatch, the resistance that the extraction leaves out and the step of the sweep. The low time sets the cycle, because the bitlines must be precharged and the next address decoded while CLK is low. A clock of 4.5 ns at 50% duty meets the low time exactly, so a clock with duty error needs a longer period.
+
+``make cycle-sweep`` runs the pattern at 50% duty over a range of periods, and ``make clock-sweep`` holds the period at 5 ns and moves the high time, with the other phase at 3.25 ns or more (both outside CI). A period passes when the pattern's data errors, wordline errors and both overlaps are all zero.
+
+.. list-table::
+   :header-rows: 1
+
+   * - CLK
+     - ss
+     - sf
+   * - Period 6, 5, 4.5, 4, 3.75 and 3.5 ns
+     - pass
+     - pass
+   * - Period 3.25 ns
+     - 56 wrong bits
+     - pass
+   * - Period 3.0 and 2.75 ns
+     - 256 wrong bits
+     - pass
+   * - Period 2.5 ns
+     - 256 wrong bits, 60 wrong wordlines, two wordlines up together for 10.07 ns
+     - 256 wrong bits
+   * - High 0.5 ns, low 4.5 ns
+     - 256 wrong bits, 64 wrong wordlines
+     - 256 wrong bits
+   * - High 0.75 ns, low 4.25 ns
+     - 256 wrong bits
+     - pass
+   * - High 1.0 to 1.75 ns, low 4.0 to 3.25 ns
+     - pass
+     - pass
+   * - High 3.25 ns, low 1.75 ns
+     - pass
+     - pass
+   * - High 3.5 ns, low 1.5 ns
+     - 256 wrong bits
+     - pass
+   * - High 3.75 ns, low 1.25 ns
+     - 256 wrong bits, 60 wrong wordlines, two wordlines up together for 15.08 ns
+     - 256 wrong bits
+   * - High 4.0 ns, low 1.0 ns
+     - 256 wrong bits, 60 wrong wordlines
+     - 256 wrong bits, 60 wrong wordlines
+
+With too short a low time, Q keeps the word of the read before. With too short a high time, about half the bits of most reads are wrong, which fits writes that end before the cells have flipped, because the write drivers are on only while PHI2 is high. The sense enable never overlapped a write. These runs were made on the circuits of commit b56a4ed with the pattern deck of commit 8d9ec1f before its relative tolerance of 2e-3 was set, one thread a run, and took about 290 CPU-minutes for their 42 runs on a machine shared with other simulations. The 4.5 ns period was run on its own at ss and sf and passed.
 
 Figures
 -------
@@ -85,16 +134,16 @@ Every row of ``signoff/sram.toml`` and ``signoff/column.toml`` is listed below w
 
 .. include:: figures.rst
 
-The limits are those of the specification, except the project's own rows ``precharge_before_wordline``, ``write_to_precharge``, ``wordline_overlap``, ``drive_overlap``, ``read_errors``, ``read_wordline``, ``split_over_offset_budget``, ``model_access``, ``model_access_slow``, ``model_split``, ``cell_leakage``, ``standby_settled``, ``standby_clock_high`` and ``standby_clock_high_settled``. The standby row and the 200 MHz pattern are stretch rows.
+The limits are those of the specification, except the project's own rows ``precharge_before_wordline``, ``write_to_precharge``, ``wordline_overlap``, ``drive_overlap``, ``read_errors``, ``read_wordline``, ``decoder_wordline``, ``wordline_delay``, ``split_over_offset_budget``, ``model_access``, ``model_access_slow``, ``model_split``, ``cell_leakage``, ``standby_settled``, ``standby_clock_high`` and ``standby_clock_high_settled``. The standby row and the 200 MHz pattern are stretch rows.
 
 Read access
 -----------
 
 .. image:: datasheet_read.png
 
-The plot shows the read of word 10 after word 5 at tt on the extracted column (``make datasheet-plots`` on the sources of commit 715f524). Access is timed from CLK at half swing to the last crossing of Q through half swing, with four inverter loads on each Q. The timing budget gave 3.4 ns at the slowest corner, and the read bench gives 2.029 ns at ss and 1.668 ns at sf against the 4.0 ns limit (the CI run of 2026-12-26 on commit b56a4ed).
+The plot shows the read of word 10 after word 5 at tt on the extracted column (``make datasheet-plots`` on the sources of commit 715f524). Access is timed from CLK at half swing to the last crossing of Q through half swing, with four inverter loads on each Q. The timing budget gave 3.4 ns at the slowest corner, and the read bench gives 2.028 ns at ss and 1.666 ns at sf against the 4.0 ns limit (the CI run of 2026-12-26 on commit 8d9ec1f).
 
-The read bench caps its time step at 100 ps and sets ngspice's truncation-error tolerance to 1, which puts its access and split within 0.4% and 1.5% of a run with a 10 ps cap at tt, and within 0.2% and 1.2% at ss. Until commit 08f2a6d the bench used the 100 ps cap with the default tolerance, which gave the access 2 to 4% long and the split 13% high, and showed Q ringing to 1.96 V after its rising edge. The comparison is in the README under Run time.
+The read bench caps its time step at 100 ps and sets ngspice's truncation-error tolerance to 1, which puts its access and split within 0.4% and 1.5% of a run with a 10 ps cap at tt, and within 0.2% and 1.2% at ss. Until commit 08f2a6d the bench used the 100 ps cap with the default tolerance, which gave the access 2 to 4% long and the split 13% high, and showed Q ringing to 1.96 V after its rising edge. Since commit 8d9ec1f the read also skips devices whose terminals have not moved (ngspice's bypass), which moved its access by at most 0.1% and its split by at most 0.6%. The comparisons are in the README under Run time.
 
 Model
 -----
@@ -110,7 +159,7 @@ The real-number model ``model/sram16x16.sv`` has the macro's pins and computes a
 
 A read whose split does not exceed the offset budget returns an unknown word, and a split beyond half the supply resolves with no delay. The budget is the error budget's: six sigma of the sense amplifier's offset and 30 mV of kickback, leakage and precharge imbalance. The parameters of one corner are read from a text file named by the plusarg ``+sram_parameters``. The ``model`` bench makes them at each corner from one block run, in which the clock generator drives its real load, the wordline driver drives 16 cells and the drawn column, and the sense timer drives 16 sense amplifiers and output latches with four inverter loads on each Q, and from the offset deck, run with mismatch off and on 20 mismatch samples of fixed seeds (101 to 120) that the sense-offset row does not use. The output delay ``t_out`` is the block run's SAE-to-Q delay less the regeneration for its split against the offset of the run with mismatch off, because the block run's latch has that offset, so the model's read is the circuit's nominal read plus the extra regeneration that the budget costs. The wiring of the 15 columns that the block run does not hold is summed from the drawn column's extraction. The bench then runs the model's read in Icarus and the same read on the transistors.
 
-The table gives the model bench's figures at each corner in the CI run of 2026-12-26 on commit b56a4ed. The error is that of the model's access against the transistors' access, and the split of the transistors is the read bench's at sense enable.
+The table gives the model bench's figures at each corner in the CI run of 2026-12-26 on commit 8d9ec1f. The error is that of the model's access against the transistors' access, and the transistors' figures are those of the read bench without device bypass, which the model bench leaves out of its copy of the read.
 
 .. list-table::
    :header-rows: 1
@@ -125,18 +174,18 @@ The table gives the model bench's figures at each corner in the CI run of 2026-1
      - Model split (mV)
      - Transistor split (mV)
    * - tt
-     - 2.122
-     - 6.551
-     - 71.43
+     - 2.104
+     - 6.492
+     - 71.05
      - 1.364
      - 1.353
      - 0.78
      - 506
      - 485
    * - ss
-     - 1.602
-     - 6.415
-     - 70.09
+     - 1.605
+     - 6.407
+     - 70.05
      - 2.044
      - 2.029
      - 0.76
@@ -144,57 +193,62 @@ The table gives the model bench's figures at each corner in the CI run of 2026-1
      - 414
    * - ff
      - 2.613
-     - 6.712
-     - 72.88
+     - 6.689
+     - 72.75
      - 1.081
      - 1.077
      - 0.35
      - 664
      - 642
    * - sf
-     - 2.021
-     - 6.398
-     - 70.41
+     - 2.039
+     - 6.389
+     - 70.37
      - 1.676
      - 1.668
      - 0.49
      - 507
      - 483
    * - fs
-     - 2.147
-     - 6.769
-     - 72.76
+     - 2.150
+     - 6.882
+     - 73.44
      - 1.099
      - 1.092
      - 0.62
      - 515
      - 492
 
-The access error is at most 0.78% against the 15% of ``model_read_access``, and the model's access is the longer at every corner, by the budget's extra regeneration. The offset sigma of the 20 samples is 6.40 to 6.77 mV, above the 5.47 to 5.88 mV of the 30 samples of the sense-offset row, so the budget of 70 to 73 mV leaves the transistors' split 344 to 569 mV above it. The model's split, which is the drawn column's split at SAE in the block run, is 3 to 12% above that of the whole-macro read, most at ss. Where the difference arises was not traced further. The split sets only the latch's resolution, a few tens of picoseconds of the access, which is why the access error stays small.
+The access error is at most 0.78% against the 15% of ``model_read_access``, and the model's access is the longer at every corner, by the budget's extra regeneration. The offset sigma of the 20 samples is 6.39 to 6.88 mV, above the 5.45 to 5.89 mV of the 30 samples of the sense-offset row, so the budget of 70 to 74 mV leaves the transistors' split 344 to 569 mV above it. The model's split, which is the drawn column's split at SAE in the block run, is 3 to 12% above that of the whole-macro read, most at ss. Where the difference arises was not traced further. The split sets only the latch's resolution, a few tens of picoseconds of the access, which is why the access error stays small.
 
 Sense offset
 ------------
 
 .. image:: datasheet_offset.png
 
-The offset sigma of 30 fixed-seed mismatch samples is 5.46 mV (ss) to 5.88 mV (fs) at the five corners (the CI run of 2026-12-26 on commit b56a4ed), against the 15 mV limit and the 10 mV design target of the error budget. The target allows for a sigma from 30 samples being up to 1.21 times low at 90% confidence, and the greatest figure times 1.21 is 7.12 mV, under 10 mV. The histogram is from ``make datasheet-plots`` on the sources of commit 715f524, whose sense amplifier schematic is unchanged since, and its sigmas are within 0.01 mV of these.
+The offset sigma of 30 fixed-seed mismatch samples is 5.45 mV (ss) to 5.89 mV (fs) at the five corners (the CI run of 2026-12-26 on commit 8d9ec1f), against the 15 mV limit and the 10 mV design target of the error budget. The target allows for a sigma from 30 samples being up to 1.21 times low at 90% confidence, and the greatest figure times 1.21 is 7.12 mV, under 10 mV. The histogram is from ``make datasheet-plots`` on the sources of commit 715f524, whose sense amplifier schematic is unchanged since, and its sigmas are within 0.02 mV of these. The bisection has taken 10 steps of a 10 ps transient since commit 8d9ec1f, against 14 steps of 2 ps before, which moved the sigmas by at most 0.013 mV.
 
 Read stability and write margin
 -------------------------------
 
 .. image:: datasheet_butterfly.png
 
-The butterfly curve is that of the nominal cell at tt, whose read noise margin is 326 mV (``make datasheet-plots`` on the sources of commit 715f524). Under mismatch the rows take the mean less three sigma of 30 samples, whose least figure is 146 mV at sf against 80 mV. The write trip, mean less three sigma, is at least 543 mV (ss) against 250 mV (the CI run of 2026-12-26 on commit b56a4ed).
+The butterfly curve is that of the nominal cell at tt, whose read noise margin is 326 mV (``make datasheet-plots`` on the sources of commit 715f524). Under mismatch the rows take the mean less three sigma of 30 samples, whose least figure is 146 mV at sf against 80 mV. The write trip, mean less three sigma, is at least 543 mV (ss) against 250 mV (the CI run of 2026-12-26 on commit 8d9ec1f).
 
 Weakest cell
 ------------
 
 The error budget adds the random terms at six sigma in root sum of squares, 6 x sqrt(10^2 + 14^2) = 103 mV for a 10 mV offset sigma and a cell-current sigma of 7% of a 200 mV split, and adds 30 mV of systematic terms linearly, so a nominal split of 133 mV closes it. A read of 30 mismatch samples of the selected cell at sf on the extracted column (``make weakest-cell``, outside CI, recorded in the design notes under Corners, crossings and the weakest cell) was made on the circuits before the third to fifth standby attempts. It gave a least split of 347 mV against 513 mV without mismatch, no read error, and a worst access of 1.726 ns, and the split varied by 10.9% from one read to the next, more than the budget's 7%. That run used the read bench's old time step, which gave splits about 13% high (README, Run time). The standby attempts and the later repairs changed the periphery and the column's precharge devices, not the cell or the sense amplifier, and with them and the present step the split without mismatch is 483 mV at sf and 414 mV at ss (the CI run of 2026-12-26 on commit b56a4ed). Six sigma of a 10.9% spread at 483 mV is 316 mV, and with the 60 mV six-sigma offset term in root sum of squares and the 30 mV of systematic terms the read needs 352 mV at sf, under its nominal 483 mV. The same sum at ss, where the spread was not sampled, asks 307 mV of the 414 mV split. The sampled read has not been repeated on the present circuits or with the present step.
 
+Power
+-----
+
+At 100 MHz and tt the macro draws 0.639 mW writing words that flip every bit (row ``write_power``, in the CI run named in the table of figures), and 0.743 mW reading words 0 and 1 in turn after the checkerboard, so that every Q bit flips on every read, with D held (``make read-power``, outside CI, on the circuits of commit b56a4ed). The read figure includes the 64 inverter loads on Q. When D follows the data of each word read, the input latches add their switching, and a copy of the read-power deck made that way gave 0.826 mW.
+
 Standby
 -------
 
-With the clock stopped low the macro draws 0.109 uA at ff, 1.98 V and 105 C, averaged 1.9 to 2.0 us after the last access, and 0.112 uA averaged 0.9 to 1.0 us after it, 2.7% more, against the 5% of the project's row ``standby_settled`` (the CI run of 2026-12-26 on commit b56a4ed). With the clock stopped high after a read it draws 0.181 uA, settled within 2.1%, against the project's row ``standby_clock_high`` at the same 2 uA. Before the repairs of this release a clock held high drew 8.92 uA, because the selected wordline, SAE and the precharge's release leave PMOS at minimum length off with the full supply across them. Those devices are now ``pfet_01v8_hvt`` (design failure note Standby current with the clock stopped high). The stretch row of 2 uA is met. The bench averaged 40 to 60 ns after the last access until then, which gave 0.201 uA while the current was still falling. The first two attempts, the cell's pull-up length and longer output pull-ups in the sense amplifier, left 5.55 uA. The third put the PMOS of the clock generator and the sense timer that are off in standby on ``pfet_01v8_hvt`` at 1.5 times their width and brought the macro to 0.20 uA, at a cost of 0.034 ns of read access at ss and 0.024 mW at tt. The fifth, which is the design, widened the stages that drive those devices and took the access cost back to 0.018 ns. Of what is left, 132 nA is in the 16 columns and 33 nA of that in the 256 cells. The attempts and the share of each block are given in the design notes under Standby leakage.
+With the clock stopped low the macro draws 0.109 uA at ff, 1.98 V and 105 C, averaged 1.9 to 2.0 us after the last access, and 0.112 uA averaged 0.9 to 1.0 us after it, 2.7% more, against the 5% of the project's row ``standby_settled`` (the CI run of 2026-12-26 on commit 8d9ec1f). With the clock stopped high after a read it draws 0.181 uA, settled within 2.1%, against the project's row ``standby_clock_high`` at the same 2 uA. Before the repairs of this release a clock held high drew 8.92 uA, because the selected wordline, SAE and the precharge's release leave PMOS at minimum length off with the full supply across them. Those devices are now ``pfet_01v8_hvt`` (design failure note Standby current with the clock stopped high). The stretch row of 2 uA is met. The bench averaged 40 to 60 ns after the last access until then, which gave 0.201 uA while the current was still falling. The first two attempts, the cell's pull-up length and longer output pull-ups in the sense amplifier, left 5.55 uA. The third put the PMOS of the clock generator and the sense timer that are off in standby on ``pfet_01v8_hvt`` at 1.5 times their width and brought the macro to 0.20 uA, at a cost of 0.034 ns of read access at ss and 0.024 mW at tt. The fifth, which is the design, widened the stages that drive those devices and took the access cost back to 0.018 ns. Of what is left, 132 nA is in the 16 columns and 33 nA of that in the 256 cells. The attempts and the share of each block are given in the design notes under Standby leakage.
 
 Planted faults
 --------------
@@ -207,10 +261,10 @@ Planted faults
      - Caught by
    * - ``narrow_wordline_pullup``
      - wordline driver pull-up drawn narrow
-     - ``bitline_split``
+     - ``wordline_delay`` (PHI2 to the highest wordline over 0.4 ns on the decoder bench)
    * - ``half_decoder``
-     - predecoder inputs swapped in the generated decoder
-     - ``read_wordline``
+     - the second predecoder gets A2 on both inputs, so every address raises one wordline, not always its own
+     - ``decoder_wordline`` (accesses of the decoder bench with a wrong wordline)
    * - ``long_sense_enable_driver``
      - SAE driver of the sense timer drawn at ten times its length, so every read is later but still resolves
      - ``model_access_slow`` (model access over 4.0 ns at ss)

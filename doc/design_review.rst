@@ -155,4 +155,39 @@ Rows C1 to C4 of this review concern the periphery's layout and the macro's asse
      - Timed at half swing of WEN, the release of the write drivers could pass with 0.05 ns to spare while precharge and write driver still conducted together, because at ff WEN needs 40 to 55 ps more to fall from 0.99 V to 0.45 V, where the write pull-downs stop.
      - medium
      - WEN is timed through 0.45 V, as the wordlines are, against PCHB through VDD - 0.6 V. The PHI2 delay chain of the clock generator was slowed on the edges that start the precharge, because the measure first read -0.086 to -0.143 ns (design failure note Precharge on before the write drivers let go).
-     - ``write_to_precharge`` row on ``pattern.write_to_precharge_ns`` at every corner, in the CI run named in the datasheet
+     - ``write_to_precharge`` row on ``read.write_to_precharge_ns`` at every corner, in the CI run named in the datasheet
+
+Review of the run-time levers
+-----------------------------
+
+Rows E1 to E4 concern the runs of CI, which had to come to 90 CPU-minutes held to two cores before the periphery is drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - ``half_decoder`` feeds A2 to both inputs of the second predecoder, so every address raises exactly one wordline, the wrong one (address 5 raises WL13). A decoder bench that only counted wordlines above 0.45 V would pass it, and a PHI2-to-wordline figure timed on the addressed wordline would fail to measure.
+     - high
+     - The decoder bench counts the accesses whose addressed wordline is not the only one above 0.45 V, and times PHI2 to the highest of the 16 wordlines, charging a wordline that never reaches half swing the whole clock phase. Both faults were run on the new rows before they left the whole-macro read, and ``read_wordline`` and ``bitline_split`` still judge the read.
+     - ``decoder_wordline`` and ``wordline_delay`` at every corner, with ``half_decoder`` and ``narrow_wordline_pullup`` aimed at them, in the CI run named in the README
+   * - E2
+     - A short bench of the drawn column with the other columns lumped reads the split 3 to 11% high, as the model's block run does.
+     - high
+     - The column's configuration keeps the whole-macro read, and a short bench stands in for the whole macro only where it gives the same figure within 2%. The decoder bench's PHI2-to-wordline delay was compared with the same measure on a copy of the whole-macro read: 0.2296 ns against 0.2288 ns at tt and 0.3581 ns against 0.3574 ns at ss.
+     - ``column_split`` in ``signoff/column.toml``
+   * - E3
+     - Levers sized in summed wall minutes count the waiting of runs that share two cores, and a decoder bench that walks all 16 addresses in many runs can cost more than the reads it replaces.
+     - medium
+     - Every run's CPU time is sampled from the process table during a two-core CI run (``scripts/cpu_sample.tcl``, tabulated by ``scripts/cpu_table.tcl``). The decoder bench makes two accesses, word 5 and word 10, which flip every address bit and which ``half_decoder`` sends to WL13 and WL2.
+     - the two-core CI runs in the README, before and after
+   * - E4
+     - Device bypass set through ``[spice] options`` would also reach the 550 mismatch runs, and compared only on read, pattern and model at tt and ss it would leave the power, standby and precharge-gap figures unseen, though they are made of the very currents and edges that bypass may skip.
+     - medium
+     - Bypass was compared side by side on every row that it reaches, at every corner where the row is judged. It moved the standby settling figures and the model's access error by more than 2%, so ``.option bypass=1`` stands in the pattern, power and read decks alone, whose counts it left exact and whose figures it moved by at most 0.9%, and the model bench drops it from its copy of the read.
+     - side-by-side pairs in the README under Run time

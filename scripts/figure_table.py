@@ -17,6 +17,8 @@ SOURCES = {
     "write_trip": "schematic, 30 mismatch samples",
     "cell_leakage": "schematic",
     "column_split": "transistors, extracted column",
+    "decoder_wordline": "transistors, row decoder with the array's wordline load",
+    "wordline_delay": "transistors, row decoder with the array's wordline load",
     "model_read_access": "model against transistors, extracted column",
     "model_access": "model",
     "model_access_slow": "model",

@@ -145,6 +145,7 @@ lappend lines "let tau_ns = (t_small - t_half)*1e9/ln(half/small_split)"
 lappend lines "let sae_q_ns = (t_q$drawn - t_sae)*1e9"
 lappend lines "let split_mv = abs(split)*1e3"
 lappend lines "print t_clk_phi2_ns t_phi2_wl_ns t_phi2_sae_ns tau_ns sae_q_ns split_mv"
+lappend lines "rusage all"
 lappend lines ".endc"
 lappend lines ".end"
 

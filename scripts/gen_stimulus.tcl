@@ -1,11 +1,11 @@
 #!/usr/bin/env tclsh
-# usage: tclsh scripts/gen_stimulus.tcl pattern|power|standby OUTFILE
+# usage: tclsh scripts/gen_stimulus.tcl pattern|power|read_power|standby OUTFILE
 #
 # Writes the input sources of a whole-macro bench. Times are expressions of the
 # deck's parameters, so one file serves every clock period.
 
-if {[llength $argv] != 2 || [lindex $argv 0] ni {pattern power standby}} {
-    puts stderr "usage: tclsh scripts/gen_stimulus.tcl pattern|power|standby OUTFILE"
+if {[llength $argv] != 2 || [lindex $argv 0] ni {pattern power read_power standby}} {
+    puts stderr "usage: tclsh scripts/gen_stimulus.tcl pattern|power|read_power|standby OUTFILE"
     exit 1
 }
 lassign $argv program outfile
@@ -39,10 +39,13 @@ proc checkerboard {word} {
 # the inverse and 48-63 read it back.
 # Power: cycles 0-15 write zeros and 16 reads word 0, then 17-24 write ones to
 # words 0-7 and 25-32 write zeros to them again, so every write flips 16 cells.
+# Read power: cycles 0 and 1 write the checkerboard to words 0 and 1, 2 reads
+# word 1 and 3-18 read words 0 and 1 in turn, so every read flips all of Q.
 # Standby: cycles 0-15 write the checkerboard and 16 reads word 0.
 switch $program {
     pattern {set cycles 64}
     power {set cycles 33}
+    read_power {set cycles 19}
     standby {set cycles 17}
 }
 
@@ -68,6 +71,14 @@ proc inputs {k} {
                 return [word_inputs 1 [expr {$k - 17}] $ones]
             }
             return [word_inputs 1 [expr {$k - 25}] 0]
+        }
+        read_power {
+            if {$k < 2} {
+                return [word_inputs 1 $k [checkerboard $k]]
+            } elseif {$k == 2} {
+                return [word_inputs 0 1 [checkerboard 1]]
+            }
+            return [word_inputs 0 [expr {($k - 3) % 2}] [checkerboard 1]]
         }
         standby {
             if {$k < 16} {

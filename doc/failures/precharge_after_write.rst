@@ -13,4 +13,4 @@ Both edges start from the fall of PHI2. WEN needs the sense timer's NAND and its
 Fix
 ---
 
-Only the edges of the PHI2 delay chain that follow a falling PHI2 lead to PHI1 rising, and no access waits for them. In ``clock_gen``, M6ap and M6cp went to ``pfet_01v8_hvt`` at 1 um, M6bn and M6dn to 0.42/1 um, and the PHI1 buffer's pull-up M10p to ``pfet_01v8_hvt`` at 3 um. The same copy of the read bench then gave 0.209 ns at tt, 0.351 at ss, 0.139 at ff, 0.327 at sf and 0.115 at fs, with read access 10 to 16 ps longer. The project's row ``write_to_precharge`` holds at least 0.05 ns after every write of the pattern bench at every corner, and its CI figures are in the datasheet.
+Only the edges of the PHI2 delay chain that follow a falling PHI2 lead to PHI1 rising, and no access waits for them. In ``clock_gen``, M6ap and M6cp went to ``pfet_01v8_hvt`` at 1 um, M6bn and M6dn to 0.42/1 um, and the PHI1 buffer's pull-up M10p to ``pfet_01v8_hvt`` at 3 um. The same copy of the read bench then gave 0.209 ns at tt, 0.351 at ss, 0.139 at ff, 0.327 at sf and 0.115 at fs, with read access 10 to 16 ps longer. The project's row ``write_to_precharge`` holds at least 0.05 ns after each write of the read bench at every corner, and its CI figures are in the datasheet.

@@ -22,17 +22,17 @@ Inputs are latched while CLK is low and must be stable from 0.5 ns before the ri
 
 ## Results
 
-The figures below come from the CI run of 2026-12-26 (`.ci/run` on a clean clone of commit b56a4ed, with an empty HOME), which ran `signoff run` on both configurations. The datasheet (`doc/datasheet.rst`) gives every row at every corner from the same run. Corners are tt (1.80 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 105 C), sf (1.62 V, 105 C) and fs (1.98 V, -40 C).
+The figures below come from the CI run of 2026-12-26 (`.ci/run` on a clean clone of commit 8d9ec1f, with an empty HOME), which ran `signoff run` on both configurations. The datasheet (`doc/datasheet.rst`) gives every row at every corner from the same run. Corners are tt (1.80 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 105 C), sf (1.62 V, 105 C) and fs (1.98 V, -40 C).
 
-In the whole-macro benches (read, pattern, power, standby and the model's transistor read) all 16 columns are the extracted layout of the drawn column, with capacitance only, and the rest of the macro is simulated from the schematics with estimated wire loads. Each run's netlist says so ("column, extracted by Magic"), although the sign-off table of `signoff/sram.toml` labels these rows "schematic", because the rest of the macro is. The bitcell and sense-amplifier rows are judged on the schematic, as the specification asks.
+In the whole-macro benches (read, pattern, power, standby and the model's transistor read) all 16 columns are the extracted layout of the drawn column, with capacitance only, and the rest of the macro is simulated from the schematics with estimated wire loads. Each run's netlist says so ("column, extracted by Magic"), although the sign-off table of `signoff/sram.toml` labels these rows "schematic", because the rest of the macro is. The bitcell and sense-amplifier rows are judged on the schematic, as the specification asks. The decoder bench holds the clock generator, the sense timer, the address latches and the row decoder on transistors, with the access devices and the extracted wordline wiring of 16 columns on every wordline.
 
 | Row | Limit | Netlist | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|---|
-| Read access, CLK to the last Q crossing | at most 4.0 ns | extracted column | 1.353 | 2.029 | 1.077 | 1.668 | 1.092 |
+| Read access, CLK to the last Q crossing | at most 4.0 ns | extracted column | 1.354 | 2.028 | 1.077 | 1.666 | 1.092 |
 | Checkerboard and inverse, errors | 0 | extracted column | 0 | 0 | 0 | 0 | 0 |
 | Checkerboard and inverse at 200 MHz, errors (stretch) | 0 | extracted column | 0 | | | | |
-| Sense offset sigma, 30 samples (mV) | at most 15 | schematic | 5.69 | 5.46 | 5.79 | 5.54 | 5.88 |
-| Bitline split at sense enable (mV) | at least 120 | extracted column | 485 | 414 | 642 | 483 | 492 |
+| Sense offset sigma, 30 samples (mV) | at most 15 | schematic | 5.69 | 5.45 | 5.80 | 5.54 | 5.89 |
+| Bitline split at sense enable (mV) | at least 120 | extracted column | 484 | 414 | 641 | 486 | 492 |
 | Read SNM, mean minus three sigma, 30 samples (mV) | at least 80 | schematic | 245 | 273 | 173 | 146 | 342 |
 | Write trip, mean minus three sigma, 30 samples (mV) | at least 250 | schematic | 723 | 543 | 911 | 714 | 734 |
 | Write power at 100 MHz (mW) | at most 0.7 | extracted column | 0.639 | | | | |
@@ -43,14 +43,16 @@ In the whole-macro benches (read, pattern, power, standby and the model's transi
 | Controller setup slack, slow corner, 5% derate (ns) | at least 0 | routed controller | 2.595 | | | | |
 | Controller hold slack, fast corner, 5% derate (ns) | at least 0 | routed controller | 0.125 | | | | |
 | Controller routing violations | 0 | routed controller | 0 | | | | |
-| Column split, column configuration (mV) | at least 120 | extracted column | 485 | 416 | 642 | 486 | 491 |
+| Column split, column configuration (mV) | at least 120 | extracted column | 484 | 412 | 642 | 487 | 491 |
 | Read errors (own row) | 0 | extracted column | 0 | 0 | 0 | 0 | 0 |
 | Read accesses with a wrong wordline (own row) | 0 | extracted column | 0 | 0 | 0 | 0 | 0 |
-| Precharge off to first wordline (ns, own row) | at least 0.1 | extracted column | 0.273 | 0.440 | 0.193 | 0.344 | 0.215 |
-| WEN at 0.45 V after a write to PCHB at VDD - 0.6 V (ns, own row) | at least 0.05 | extracted column | 0.199 | 0.340 | 0.128 | 0.316 | 0.106 |
+| Decoder bench accesses with a wrong wordline (own row) | 0 | row decoder, array load | 0 | 0 | 0 | 0 | 0 |
+| PHI2 to the highest wordline, decoder bench (ns, own row) | at most 0.4 | row decoder, array load | 0.230 | 0.358 | 0.178 | 0.291 | 0.179 |
+| Precharge off to first wordline, read bench (ns, own row) | at least 0.1 | extracted column | 0.274 | 0.440 | 0.192 | 0.348 | 0.216 |
+| WEN at 0.45 V after a write to PCHB at VDD - 0.6 V, read bench (ns, own row) | at least 0.05 | extracted column | 0.198 | 0.341 | 0.128 | 0.314 | 0.106 |
 | Time with two wordlines high (ns, own row) | 0 | extracted column | 0 | 0 | 0 | 0 | 0 |
 | Time with WEN and SAE both high (ns, own row) | 0 | extracted column | 0 | 0 | 0 | 0 | 0 |
-| Split against the offset budget (mV, own row) | at least 150 | extracted column | 485 | 414 | 642 | 483 | 492 |
+| Split against the offset budget (mV, own row) | at least 150 | extracted column | 484 | 414 | 641 | 486 | 492 |
 | Model read access (ns, own row) | at most 4.0 | model | 1.364 | 2.044 | 1.081 | 1.676 | 1.099 |
 | Model split at sense enable (mV, own row) | at least 150 | model | 506 | 464 | 664 | 507 | 515 |
 | Leakage of one cell (nA, own row) | at most 3.9 at ff | schematic | | | 0.129 | | |
@@ -60,11 +62,11 @@ In the whole-macro benches (read, pattern, power, standby and the model's transi
 
 The controller's rows are judged once: its bench and reset test run at zero delay, and its flow times its own slow (`ss_n40C_1v60`) and fast (`ff_n40C_1v95`) Liberty corners in one run. The controller synthesises to 186 cells of `sky130_fd_sc_hd`, with 40 flip-flops, and is placed and routed as 296 instances on a core of 4,723 um2 at 55% utilisation. Its reference is in the controller notes (`doc/self_test.rst`).
 
-The model resolves each read against an offset budget of the offset mean's magnitude plus six sigma plus 30 mV, from 20 fixed-seed mismatch samples of the offset deck at each corner, and prints it as `model.offset_budget_mv`: 71.4 mV at tt, 70.1 at ss, 72.9 at ff, 70.4 at sf and 72.8 at fs in the same run. The datasheet gives the samples' mean and sigma.
+The model resolves each read against an offset budget of the offset mean's magnitude plus six sigma plus 30 mV, from 20 fixed-seed mismatch samples of the offset deck at each corner, and prints it as `model.offset_budget_mv`: 71.1 mV at tt, 70.1 at ss, 72.8 at ff, 70.4 at sf and 73.4 at fs in the same run. The datasheet gives the samples' mean and sigma.
 
-Every row of the specification is met at every corner, the standby stretch row included. The column configuration (`signoff/column.toml`) ended SIGNOFF PASS with zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match of 122 devices and 25 ports, and its split row met at every corner. Its read bench differs from the macro's only in that the kit's standard cells of the bench and input latches are extracted from the kit's layouts there. The five planted faults were caught: `narrow_wordline_pullup` by `bitline_split` (0.04 to 0.73 mV at the five corners), `half_decoder` by `read_wordline` (5 wrong wordlines at every corner), `long_sense_enable_driver` by `model_access_slow`, the model's access at ss alone (5.028 ns), `down_elements_upwards` by `bist_bench`, and the layout fault `missing_bitline_contact` by LVS. Both configurations ended SIGNOFF PASS, and the pending list was empty.
+Every row of the specification is met at every corner, the standby stretch row included. The column configuration (`signoff/column.toml`) ended SIGNOFF PASS with zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match of 122 devices and 25 ports, and its split row met at every corner. Its read bench differs from the macro's only in that the kit's standard cells of the bench and input latches are extracted from the kit's layouts there. The five planted faults were caught: `narrow_wordline_pullup` by `wordline_delay` (0.97 to 2.36 ns against 0.4 ns at the five corners), `half_decoder` by `decoder_wordline` (both accesses with a wrong wordline at every corner), `long_sense_enable_driver` by `model_access_slow`, the model's access at ss alone (5.028 ns), `down_elements_upwards` by `bist_bench`, and the layout fault `missing_bitline_contact` by LVS. Both configurations ended SIGNOFF PASS, and the pending list was empty.
 
-Against the CI run on commit 715f524, the repairs of this release lengthened the read access by 2.1 to 2.7% and changed the split by -2.4 to +0.4%, and the write power went from 0.629 to 0.639 mW. They hold the precharge off until WEN has fallen after a write (row `write_to_precharge`, design failure note Precharge on before the write drivers let go), put the PMOS that are off with the clock stopped high on `pfet_01v8_hvt` (row `standby_clock_high`, 8.92 uA before them, design notes under Standby leakage), widen the NMOS that closes the input latches (design failure note Input hold resting on the latch's own delay) and mirror the sense amplifier's wiring (under Column layout below). The hold margin from `make hold-sweep`, outside CI, on the circuits of commit 1946c40, is 0.073 ns at ss and 0.135 ns at ff against the 0.3 ns hold, timed at the pins (datasheet, Pin rules).
+This release changed no circuit. It made room in CI for the drawn periphery: the precharge invariants are timed on the read bench, the pattern keeps its counts at a looser step control, the pattern, power and read decks skip devices whose terminals have not moved, and the two decoder faults are judged on a short bench of the row decoder (under Run time). Against the CI run on commit b56a4ed, every row's figure is within 1.0% and every count is the same. The datasheet now gives the rated cycle time of 4.5 ns with the least CLK high and low times of 1.25 and 2.25 ns (under Clock, from `make cycle-sweep` and `make clock-sweep`) and the read power of 0.743 mW at 100 MHz and tt beside the write power (under Power, from `make read-power`). The repairs of the release before, on commit 1946c40, are recorded in the design failure notes, and the hold margin from `make hold-sweep` on those circuits is 0.073 ns at ss and 0.135 ns at ff against the 0.3 ns hold, timed at the pins (datasheet, Pin rules).
 
 Runs outside CI are recorded in the design notes under Corners, crossings and the weakest cell (30 mismatch samples of the read at sf, least split 347 mV and no read error, and the crossings of the specification's ranges, where every block works and every row holds), made on the circuits before the third to fifth standby attempts and before the repairs of this release, none of which changed the cell or the sense amplifier's devices.
 
@@ -85,7 +87,7 @@ The 0.1% of the latch nodes is partly a sum of small differences that cancel: th
 
 Only `signoff` judges the macro. It is a tool that the project needs and does not contain, and only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in `signoff/pending`, which also names every part not built yet.
 
-Run the checkerboard and its inverse at the typical corner, and print the errors and the invariant figures:
+Run the checkerboard and its inverse at the typical corner, and print its errors and overlaps:
 
     make netlists layout && signoff sim signoff/sram.toml pattern --corner tt
 
@@ -97,7 +99,7 @@ Draw the column and check it alone (DRC, LVS and extraction):
 
     make layout && signoff run signoff/column.toml --only drc,lvs,pex
 
-The runs outside CI are `make weakest-cell`, `make crossings` and `make hold-sweep` (`JOBS` sets the cores, 4 by default). `make datasheet-plots` runs a read and a butterfly at tt and the offset samples of every corner, and draws the datasheet's plots with matplotlib, which `.ci/run` does not install (`python3 -m pip install matplotlib`). The datasheet's table of figures is written from the sign-off values of a CI run by `python3 scripts/figure_table.py RUN doc/figures.rst signoff/sram.toml build/signoff/sram/spec/values.csv signoff/column.toml build/signoff/column/spec/values.csv`, which takes each row's limit from the configuration.
+The runs outside CI are `make weakest-cell`, `make crossings`, `make hold-sweep`, `make cycle-sweep`, `make clock-sweep` and `make read-power` (`JOBS` sets the cores, 4 by default). `make datasheet-plots` runs a read and a butterfly at tt and the offset samples of every corner, and draws the datasheet's plots with matplotlib, which `.ci/run` does not install (`python3 -m pip install matplotlib`). The datasheet's table of figures is written from the sign-off values of a CI run by `python3 scripts/figure_table.py RUN doc/figures.rst signoff/sram.toml build/signoff/sram/spec/values.csv signoff/column.toml build/signoff/column/spec/values.csv`, which takes each row's limit from the configuration.
 
 Run the model's read against the transistors at one corner, or the controller's testbench and reset test:
 
@@ -108,32 +110,86 @@ Run the model's read against the transistors at one corner, or the controller's 
 
 ## Run time
 
-The CI run of 2026-12-26 on commit b56a4ed was held to two cores of an 8-core machine (`taskset -c 0,1`), as on the smallest machine that CI may run on, with the rest of the machine idle. The whole of `.ci/run` took 74.4 minutes of wall time and 138 CPU-minutes (user and system time of all its processes, from `/usr/bin/time -v`), against an aim of 30 minutes, and under the 100-minute and 160-CPU-minute bounds that the project keeps. The run before it, on commit 1946c40, held to the same two cores while a fresh-clone try of the README's main command ran on the other six for its first 20 minutes, gave the same figures and took 93.9 minutes and 162 CPU-minutes, over the CPU bound. The model fault then reran the model bench at all five corners (30.5 summed minutes), while only ss crosses the limit, so commit b56a4ed judges the fault on the project's row `model_access_slow`, the model's access at ss alone, and keeps `model_access` at every corner. The runs on commits 715f524 and 55105db took 87.8 and 88.8 minutes and 151 CPU-minutes each. In the table, the summed minutes add each run's time from the write of its command to the last write of its log, and the span runs from the start of a bench's first run to the end of its last. Two runs of the macro and, for the first quarter hour, the column's run shared the two cores, so the summed minutes count waiting as well.
+The CI run of 2026-12-26 on commit 8d9ec1f was held to two cores of an 8-core machine (`taskset -c 0,1`), as on the smallest machine that CI may run on, with the rest of the machine idle but for the CPU sampler below on a third core. The whole of `.ci/run` took 44.0 minutes of wall time and 84.4 CPU-minutes (user and system time of all its processes, from `/usr/bin/time -v`), against an aim of 30 minutes, and under the 100-minute and 160-CPU-minute bounds that the project keeps and the 90 CPU-minutes that this release aimed at to leave room for the drawn periphery. The CI run on commit b56a4ed, before the changes below, took 74.4 minutes and 138 CPU-minutes on the same two cores.
 
-| Configuration | Bench or check | Runs | Summed minutes | Span (minutes) | Summed on 1946c40 |
-|---|---|---|---|---|---|
-| sram | pattern, 5 corners at 100 MHz and tt at 200 MHz | 6 | 68.8 | 56.2 | 78.2 |
-| sram | read | 5 | 14.4 | 7.4 | 13.8 |
-| sram | sense_offset | 150 | 7.0 | 7.1 | 7.2 |
-| sram | snm | 150 | 1.7 | 1.8 | 1.6 |
-| sram | write_trip | 150 | 1.0 | 0.6 | 1.0 |
-| sram | power | 1 | 3.8 | 3.8 | 4.0 |
-| sram | standby | 1 | 2.6 | 2.6 | 2.4 |
-| sram | standby_high | 1 | 2.3 | 2.3 | 2.8 |
-| sram | cell_leakage | 1 | 0.0 | 0.0 | 0.0 |
-| sram | model, 5 corners (block run, offset with mismatch off and 20 samples, Icarus read and transistor read each) | 5 | 15.5 | 10.1 | 15.2 |
-| sram | bist and bist_reset | 2 | 0.0 | 0.0 | 0.0 |
-| sram | bist_flow | 1 | 1.9 | 1.9 | 1.6 |
-| sram | fault `narrow_wordline_pullup` (read) | 5 | 14.4 | 8.0 | 15.0 |
-| sram | fault `half_decoder` (read) | 5 | 14.5 | 8.0 | 15.2 |
-| sram | fault `long_sense_enable_driver` (model, at ss alone on b56a4ed) | 1 | 2.9 | 2.9 | 30.5 (5 runs) |
-| sram | fault `down_elements_upwards` (bist) | 1 | 0.0 | 0.0 | 0.0 |
-| column | read | 5 | 25.5 | 14.5 | 25.8 |
-| column | drc, lvs, pex and the layout fault | | 0.3 | 0.3 | 0.3 |
+The CPU time of every process under the clone was read from the process table four times a second during the run (`tclsh scripts/cpu_sample.tcl ROOT PID FILE`) and summed by bench and fault (`tclsh scripts/cpu_table.tcl FILE ROOT`). The sampler saw 82.2 of the 84.4 CPU-minutes. It misses processes that live less than a quarter second (26 of the 150 write-trip runs) and the last quarter second of each. Every deck ends with `rusage all`, and the set-up (netlist loading, subcircuit and parameter expansion, parsing) and elapsed time a run in the table are ngspice's own. ngspice times both on the wall clock, not in CPU time: a run that shared one core with a busy loop reported 33.5 s of analysis against 18.6 s of user and system time. A whole-macro run sets up in 7 to 9 s when it has a core to itself, 5 to 7 s of it in subcircuit and parameter expansion and about 2 s in parsing, and took up to 27 s while three of them shared the two cores. An earlier version of this section said that a whole-macro run spent one to four minutes setting up the kit's device models. That was wrong. It was read from the wall time of runs that were waiting for a core.
 
-The spec check of `signoff/sram.toml` took 63 minutes and its faults 11. Against the run on commit 1946c40, the pattern runs were 12% shorter in summed time on the same circuits and sources, so a run's time on this machine varies by about a tenth from one run to the next. The paragraphs below were written for the run on commit 715f524 and its comparisons.
+The last two columns are the before figures. The summed minutes of the run on commit b56a4ed add each run's wall time, waiting included. The sampled CPU minutes come from a run of `.ci/run` on commit 403a3c6, whose sources are those of b56a4ed, sampled in the same way while other simulations shared the machine, and stopped after its pattern, read and column runs. CPU time runs longer on a shared machine than on an idle one, so that column is comparable only within itself.
 
-KLU halved the time of each transient side by side (below), yet the whole run is only 2% shorter in wall time and 4% in CPU time than the run on commit f5fd713, for two reasons. The pattern bench's tighter truncation-error tolerance made each of its runs about half as long again as with the default tolerance (671 s against 439 s at ff, below), the model bench now runs 20 offset samples at each corner and its block run takes the read's tighter tolerance, which the model fault's five runs repeat. The six other simulations on the rest of the machine did not slow the first run, as the second shows. The pattern runs are still half of the whole, and they are the first place to cut for the 30-minute aim. A whole-macro run spends one to four minutes setting up the kit's device models before its transient starts, and that setup slows with the number of runs at once, so the `signoff` target gives the macro half the cores on a machine of four or more, and bounds the runs at once by memory as well, because a whole-macro run on the extracted column holds about 2.3 GB (design failure note Sign-off runs killed for memory). Outside CI, `make weakest-cell` took about 59 CPU-minutes and `make crossings` about 20, on the circuits before the third standby attempt.
+| Configuration | Bench or check | Runs | CPU minutes, 8d9ec1f | Set-up a run (s) | Elapsed a run (s) | Summed minutes, b56a4ed | CPU minutes, 403a3c6, shared |
+|---|---|---|---|---|---|---|---|
+| sram | pattern, 5 corners at 100 MHz and tt at 200 MHz | 6 | 35.9 | 13.7 | 408 | 68.8 | 78.3 (5 runs) |
+| sram | read | 5 | 8.3 | 25.2 | 151 | 14.4 | 9.4 |
+| sram | decoder | 5 | 0.2 | 0.8 | 2.6 | | |
+| sram | sense_offset | 150 | 2.5 | 0.1 | 1.1 | 7.0 | |
+| sram | snm | 150 | 0.7 | 0.2 | 0.4 | 1.7 | |
+| sram | write_trip | 150 (124 sampled) | 0.2 | 0.1 | 0.2 | 1.0 | |
+| sram | power | 1 | 3.6 | 8.2 | 214 | 3.8 | |
+| sram | standby | 1 | 2.4 | 7.7 | 147 | 2.6 | |
+| sram | standby_high | 1 | 2.7 | 6.0 | 166 | 2.3 | |
+| sram | cell_leakage | 1 | 0.0 | 0.1 | 0.1 | 0.0 | |
+| sram | model, 5 corners of 23 ngspice runs (block run, offset with mismatch off and 20 samples, transistor read) and an Icarus read | 115 | 11.6 | 0.5 | 6.2 | 15.5 | |
+| sram | bist_flow (bist and bist_reset under a second) | 1 | 1.4 | | | 1.9 | |
+| sram | fault `half_decoder` (decoder bench, read on b56a4ed) | 5 | 0.2 | 0.7 | 2.4 | 14.5 | |
+| sram | fault `narrow_wordline_pullup` (decoder bench, read on b56a4ed) | 5 | 0.2 | 0.7 | 2.4 | 14.4 | |
+| sram | fault `long_sense_enable_driver` (model at ss) | 23 | 2.6 | 0.5 | 6.8 | 2.9 | |
+| column | read | 5 | 8.7 | 26.9 | 170 | 25.5 | 9.6 |
+| column | drc, lvs, pex and the layout fault | | 0.1 | | | 0.3 | 0.1 |
+| both | `signoff`, make, xschem, Magic and the test scripts | | 0.8 | | | | |
+| all | sampled | | 82.2 | | | | |
+
+The spec check of `signoff/sram.toml` took 41 minutes and its faults 3, against 63 and 11 on b56a4ed. The pattern's six runs are still over two fifths of the CPU time, and the whole-macro reads of the read bench, the column and the model (about 104 s each at tt) nearly a third.
+
+### Cheaper runs
+
+Each change below was kept only where every row that it reaches held its figure within 2%, and every count exactly, against the CI run on commit b56a4ed at every corner where that row is judged. The times are CPU seconds of single runs (user and system time from `/usr/bin/time`, or from the process sampler), made side by side on this machine while other simulations shared it, so they compare within a pair and are longer than on an idle machine. The CI run on commit 8d9ec1f, with every change below, gave every row within 1.0% of the run on b56a4ed and every count the same.
+
+The timing invariants moved from the pattern bench to the read bench. The pattern measured the precharge gap and the write release at a truncation-error tolerance of 2, which made each of its six runs about half as long again as at the default. The read bench writes two words and reads three at its finer step control (100 ps cap, `trtol=1`), and now times both over its five cycles. Its figures below are from runs on the sources of this release without device bypass, against the pattern's in the CI run on b56a4ed, and bypass then moved them by at most 0.2% (below).
+
+| Corner | Gap, pattern (ns) | Gap, read (ns) | Release, pattern (ns) | Release, read (ns) |
+|---|---|---|---|---|
+| tt | 0.2732 | 0.2743 (+0.4%) | 0.1985 | 0.1982 (-0.2%) |
+| ss | 0.4398 | 0.4402 (+0.1%) | 0.3395 | 0.3413 (+0.5%) |
+| ff | 0.1932 | 0.1925 (-0.4%) | 0.1283 | 0.1277 (-0.4%) |
+| sf | 0.3443 | 0.3474 (+0.9%) | 0.3161 | 0.3140 (-0.7%) |
+| fs | 0.2147 | 0.2158 (+0.5%) | 0.1057 | 0.1061 (+0.3%) |
+
+The pattern now keeps only its counts (data errors, wordline errors and the two overlaps), at ngspice's default truncation-error tolerance with device bypass and a relative tolerance of 2e-3. Its counts were 0 at all five corners and at 200 MHz, as on b56a4ed, first with the default tolerance and bypass and then with the relative tolerance as well. The pattern at tt took 867 s at the default tolerance and 745 s with bypass, side by side. On a copy cut to 20 cycles, side by side, it took 274 s as it stands before the relative tolerance, 229 s with a relative tolerance of 2e-3 and 336 s with gear integration, all with the same counts.
+
+`.option bypass=1` lets ngspice skip the evaluation of a device whose terminal voltages have not moved. It was first put in the harness of every whole-macro deck and compared side by side with the same sources without it.
+
+| Row | Corners | Without bypass | With bypass |
+|---|---|---|---|
+| `read_access` (ns) | tt, ss, ff, sf, fs | 1.3535, 2.0286, 1.0773, 1.6679, 1.0923 | 1.3535, 2.0284, 1.0775, 1.6663, 1.0922 (at most 0.1%) |
+| `bitline_split` (mV) | tt, ss, ff, sf, fs | 484.59, 414.06, 641.93, 482.94, 491.63 | 484.31, 413.77, 640.79, 485.65, 491.77 (at most 0.6%) |
+| `precharge_before_wordline` (ns) | tt, ss, ff, sf, fs | 0.2743, 0.4402, 0.1925, 0.3474, 0.2158 | 0.2744, 0.4403, 0.1923, 0.3477, 0.2161 (at most 0.2%) |
+| `write_to_precharge` (ns) | tt, ss, ff, sf, fs | 0.1982, 0.3413, 0.1277, 0.3140, 0.1061 | 0.1982, 0.3411, 0.1277, 0.3135, 0.1060 (at most 0.2%) |
+| `read_errors`, `read_wordline` | tt, ss, ff, sf, fs | 0 | 0 |
+| `column_split` (mV) | tt, ss, ff, sf, fs | 485.47, 416.26, 641.71, 486.15, 491.37 | 484.32, 412.36, 641.98, 486.68, 491.40 (at most 0.9%) |
+| `model_read_access` (%) | tt, ss, ff, sf, fs | 0.78, 0.76, 0.35, 0.49, 0.62 | 0.77, 0.77, 0.33, 0.58, 0.62 (+18% at sf) |
+| `write_power` (mW) | tt | 0.63864 | 0.63852 (0.02%) |
+| `standby_leakage` (uA) | ff | 0.10926 | 0.10988 (+0.6%) |
+| `standby_settled` (%) | ff | 2.70 | 3.18 (+18%) |
+| `standby_clock_high` (uA) | ff | 0.18059 | 0.18158 (+0.5%) |
+| `standby_clock_high_settled` (%) | ff | 2.10 | 2.17 (+3.3%) |
+
+In runs that overlapped in time, the reads at tt, ss, ff, sf and fs took 110, 115, 102, 101 and 122 s without bypass and 94, 100, 93, 91 and 101 s with it. Bypass moved the standby settling figures and the model's access error by more than 2%. It stands in the pattern, power and read decks, the standby decks run without it, and the model bench drops it from its copy of the read, so that the model is judged against the read as before. The column's read takes it with the deck.
+
+The faults `half_decoder` and `narrow_wordline_pullup` each reran the whole-macro read at five corners. They are now aimed at the decoder bench (`benches/decoder.sp`), which holds the clock generator, the sense timer, the address latches and the row decoder, with the access devices of 16 columns and the extracted wordline wiring of 16 columns on every wordline, and makes two accesses, word 5 and then word 10, which flip every address bit. Its rows count the accesses whose addressed wordline is not the only one above 0.45 V (`decoder_wordline`) and time PHI2 at half swing to the highest of the 16 wordlines at half swing (`wordline_delay`, at most the timing budget's 0.4 ns). A wordline that never reaches half swing is charged the whole clock phase, so the figure always prints. The same measure on a copy of the whole-macro read gave 0.2288 ns at tt and 0.3574 ns at ss against the decoder bench's 0.2296 and 0.3581 ns. Before the faults left the read, both were run on the new rows with a trial configuration.
+
+| Corner | Errors, delay (ns) | `half_decoder` | `narrow_wordline_pullup` |
+|---|---|---|---|
+| tt | 0, 0.2296 | 2, 0.2294 | 0, 1.383 |
+| ss | 0, 0.3581 | 2, 0.3580 | 0, 2.356 |
+| ff | 0, 0.1779 | 2, 0.1778 | 0, 0.966 |
+| sf | 0, 0.2913 | 2, 0.2912 | 0, 1.822 |
+| fs | 0, 0.1791 | 2, 0.1791 | 0, 1.051 |
+
+`half_decoder` raises exactly one wordline at each access, WL13 for word 5 and WL2 for word 10, so it is caught by the wrong line and not by a count of lines. A decoder run takes 2 to 3 s against about 100 s for a whole-macro read. The whole-macro rows `read_wordline` and `bitline_split` still judge the read at every corner.
+
+The sense-offset bisection now takes 10 steps from its 120 mV bracket, to 0.12 mV, in place of 14, and each of its transients is capped at 10 ps in place of 2 ps. With 10 steps at 2 ps the 30 samples at tt gave a sigma of 5.69093 mV against 5.69191 mV with 14 steps, at 3.24 s a run against 3.58 s. The 10 ps cap then gave the same 5.69093 mV at tt and 5.4521 mV at ss, against 5.4604 mV with 14 steps at 2 ps, at 2.30 s a run. The model's offset samples use the same deck, and its offset budgets moved by at most 0.9%.
+
+The model fault `long_sense_enable_driver` has been judged since commit b56a4ed on the project's row `model_access_slow`, the model's access at ss alone, where it crossed the limit (5.028 ns), while `model_access` keeps every corner.
 
 ### Solver
 
@@ -169,7 +225,7 @@ The read bench caps its step at 100 ps and sets ngspice's truncation-error toler
 
 Side by side at tt the 25 ps cap took 157 s and the chosen control 114 s. The read plot of the datasheet, made with the chosen control, holds 104 time points in the 3.5 ns around the read of word 10, against 52 with the old cap and 356 with the reference, and Q rises to 1.804 V where the old cap showed it ringing to 1.963 V.
 
-The pattern bench caps its step at 0.5 ns and sets `trtol` to 2. Its only figure that is not a count is the gap from precharge off to the first wordline, compared at ff at 200 MHz on the circuits of commit bbc8266, which have not changed since, with KLU; every run gave 0 errors and no overlaps.
+Until commit 8d9ec1f the pattern bench capped its step at 0.5 ns and set `trtol` to 2, for the gap from precharge off to the first wordline, which was then its only figure that is not a count. That gap is now timed on the read bench (under Cheaper runs above). The comparison below was made at ff at 200 MHz on the circuits of commit bbc8266, with KLU, and every run gave 0 errors and no overlaps.
 
 | Step control | Gap (ns) | Time (s) |
 |---|---|---|
@@ -184,7 +240,7 @@ The pattern bench caps its step at 0.5 ns and sets `trtol` to 2. Its only figure
 
 The times in this table and of the 25 ps read cap are of runs side by side with the chosen control on the same machine; the references and the 25 ps pattern cap ran beside other work and their times are not given.
 
-The power bench keeps its 0.5 ns cap and the default tolerance: at tt on the sources of commit eb0a437 it gave 0.6288 mW against 0.6280 mW with a 10 ps cap (+0.1%, 241 s against 1595 s), and 0.6272 mW with `trtol=2` (351 s). The standby bench caps its step at 2 ns, and a copy with a 0.5 ns cap gave both of its windows within 0.1% at ff in twice the time. The write and bitcell benches were not compared.
+The power bench keeps its 0.5 ns cap and the default tolerance, with device bypass since commit 8d9ec1f. At tt on the sources of commit eb0a437 it gave 0.6288 mW against 0.6280 mW with a 10 ps cap (+0.1%, 241 s against 1595 s), and 0.6272 mW with `trtol=2` (351 s). The standby bench caps its step at 2 ns, and a copy with a 0.5 ns cap gave both of its windows within 0.1% at ff in twice the time. The write and bitcell benches were not compared.
 
 ## Layout of the repository
 
@@ -192,7 +248,7 @@ The power bench keeps its 0.5 ns cap and the default tolerance: at tt on the sou
 |---|---|
 | `xschem` | leaf cells as xschem schematics |
 | `spice` | column, row decoder and macro netlists, typed out by `scripts/gen_array.tcl` |
-| `benches` | ngspice decks, their input sources typed out by `scripts/gen_stimulus.tcl`, the model's block run typed out by `scripts/gen_model.tcl`, and the model bench `benches/model.tcl` |
+| `benches` | ngspice decks, among them the short row-decoder bench, their input sources typed out by `scripts/gen_stimulus.tcl`, the model's block run typed out by `scripts/gen_model.tcl`, and the model bench `benches/model.tcl` |
 | `measure` | read-SNM and write-trip measurements in Python |
 | `layout` | Magic script of the drawn column |
 | `model` | real-number SystemVerilog model of the macro and its read testbench |
@@ -200,7 +256,7 @@ The power bench keeps its 0.5 ns cap and the default tolerance: at tt on the sou
 | `tb` | the controller's testbench, reset test and their runner |
 | `flow` | the controller's OpenROAD flow settings, constraints and run script |
 | `signoff` | sign-off configurations of the macro and the column, the specification's locked limits and the pending list |
-| `trials` | configurations outside CI for the passives crossing and the hold sweep |
-| `scripts` | generators of the array netlists, stimulus and model block run, and the plot and figure-table scripts of the datasheet |
+| `trials` | configurations outside CI for the passives crossing, the hold sweep, the cycle and clock sweeps and the read power |
+| `scripts` | generators of the array netlists, stimulus and model block run, the plot and figure-table scripts of the datasheet, and the CPU sampler and table of the run-time notes |
 | `tests` | unit tests of the measurements, the planted faults and the model's typical parameters |
 | `doc` | datasheet, controller reference, design review, notes on corners and standby leakage, notes on design failures, and the plots |
