@@ -76,7 +76,7 @@ The input latches close when LATCH falls, one NMOS after the clock buffers, and 
 
 These figures come from ``make hold-sweep`` on the circuits of commit 1946c40, run before they were committed. A failing hold raises the wordline of the next address in the cycle before it, so every read of that bench fails (32 wrong bits and 4 wrong wordlines).
 
-The standby row of the specification is measured with CLK stopped low, which is the state this macro is meant to be left in: the bitlines are precharged and no wordline is up. CLK may also be stopped high after an access. The wordline and sense enable of the last access then stay up, and the macro draws 0.181 uA at ff and 105 C against 0.109 uA with CLK low (bench ``standby_high``, row ``standby_clock_high``, in the CI run of 2026-12-26 on commit 8d9ec1f). Q holds its word with CLK at either level.
+The standby row of the specification is measured with CLK stopped low, which is the state this macro is meant to be left in: the bitlines are precharged and no wordline is up. CLK may also be stopped high after an access. The wordline and sense enable of the last access then stay up, and the macro draws 0.181 uA at ff and 105 C against 0.109 uA with CLK low (bench ``standby_high``, row ``standby_clock_high``, in the CI run of 2026-12-26 on commit 7005628). Q holds its word with CLK at either level.
 
 Clock
 -----
@@ -125,7 +125,7 @@ The macro is rated for a cycle time of at least 4.5 ns (222 MHz), with CLK high 
      - 256 wrong bits, 60 wrong wordlines
      - 256 wrong bits, 60 wrong wordlines
 
-With too short a low time, Q keeps the word of the read before. With too short a high time, about half the bits of most reads are wrong, which fits writes that end before the cells have flipped, because the write drivers are on only while PHI2 is high. The sense enable never overlapped a write. These runs were made on the circuits of commit b56a4ed with the pattern deck of commit 8d9ec1f before its relative tolerance of 2e-3 was set, one thread a run, and took about 290 CPU-minutes for their 42 runs on a machine shared with other simulations. The 4.5 ns period was run on its own at ss and sf and passed.
+With too short a low time, Q keeps the word of the read before. With too short a high time, about half the bits of most reads are wrong, which fits writes that end before the cells have flipped, because the write drivers are on only while PHI2 is high. The sense enable never overlapped a write. These runs were made on the circuits of commit b56a4ed with the pattern deck of commit 7005628 before its relative tolerance of 2e-3 was set, one thread a run, and took about 290 CPU-minutes for their 42 runs on a machine shared with other simulations. The 4.5 ns period was run on its own at ss and sf and passed.
 
 Figures
 -------
@@ -141,9 +141,9 @@ Read access
 
 .. image:: datasheet_read.png
 
-The plot shows the read of word 10 after word 5 at tt on the extracted column (``make datasheet-plots`` on the sources of commit 715f524). Access is timed from CLK at half swing to the last crossing of Q through half swing, with four inverter loads on each Q. The timing budget gave 3.4 ns at the slowest corner, and the read bench gives 2.028 ns at ss and 1.666 ns at sf against the 4.0 ns limit (the CI run of 2026-12-26 on commit 8d9ec1f).
+The plot shows the read of word 10 after word 5 at tt on the extracted column (``make datasheet-plots`` on the sources of commit 715f524). Access is timed from CLK at half swing to the last crossing of Q through half swing, with four inverter loads on each Q. The timing budget gave 3.4 ns at the slowest corner, and the read bench gives 2.028 ns at ss and 1.666 ns at sf against the 4.0 ns limit (the CI run of 2026-12-26 on commit 7005628).
 
-The read bench caps its time step at 100 ps and sets ngspice's truncation-error tolerance to 1, which puts its access and split within 0.4% and 1.5% of a run with a 10 ps cap at tt, and within 0.2% and 1.2% at ss. Until commit 08f2a6d the bench used the 100 ps cap with the default tolerance, which gave the access 2 to 4% long and the split 13% high, and showed Q ringing to 1.96 V after its rising edge. Since commit 8d9ec1f the read also skips devices whose terminals have not moved (ngspice's bypass), which moved its access by at most 0.1% and its split by at most 0.6%. The comparisons are in the README under Run time.
+The read bench caps its time step at 100 ps and sets ngspice's truncation-error tolerance to 1, which puts its access and split within 0.4% and 1.5% of a run with a 10 ps cap at tt, and within 0.2% and 1.2% at ss. Until commit 08f2a6d the bench used the 100 ps cap with the default tolerance, which gave the access 2 to 4% long and the split 13% high, and showed Q ringing to 1.96 V after its rising edge. Since commit 7005628 the read also skips devices whose terminals have not moved (ngspice's bypass), which moved its access by at most 0.1% and its split by at most 0.6%. The comparisons are in the README under Run time.
 
 Model
 -----
@@ -159,7 +159,7 @@ The real-number model ``model/sram16x16.sv`` has the macro's pins and computes a
 
 A read whose split does not exceed the offset budget returns an unknown word, and a split beyond half the supply resolves with no delay. The budget is the error budget's: six sigma of the sense amplifier's offset and 30 mV of kickback, leakage and precharge imbalance. The parameters of one corner are read from a text file named by the plusarg ``+sram_parameters``. The ``model`` bench makes them at each corner from one block run, in which the clock generator drives its real load, the wordline driver drives 16 cells and the drawn column, and the sense timer drives 16 sense amplifiers and output latches with four inverter loads on each Q, and from the offset deck, run with mismatch off and on 20 mismatch samples of fixed seeds (101 to 120) that the sense-offset row does not use. The output delay ``t_out`` is the block run's SAE-to-Q delay less the regeneration for its split against the offset of the run with mismatch off, because the block run's latch has that offset, so the model's read is the circuit's nominal read plus the extra regeneration that the budget costs. The wiring of the 15 columns that the block run does not hold is summed from the drawn column's extraction. The bench then runs the model's read in Icarus and the same read on the transistors.
 
-The table gives the model bench's figures at each corner in the CI run of 2026-12-26 on commit 8d9ec1f. The error is that of the model's access against the transistors' access, and the transistors' figures are those of the read bench without device bypass, which the model bench leaves out of its copy of the read.
+The table gives the model bench's figures at each corner in the CI run of 2026-12-26 on commit 7005628. The error is that of the model's access against the transistors' access, and the transistors' figures are those of the read bench without device bypass, which the model bench leaves out of its copy of the read.
 
 .. list-table::
    :header-rows: 1
@@ -226,14 +226,14 @@ Sense offset
 
 .. image:: datasheet_offset.png
 
-The offset sigma of 30 fixed-seed mismatch samples is 5.45 mV (ss) to 5.89 mV (fs) at the five corners (the CI run of 2026-12-26 on commit 8d9ec1f), against the 15 mV limit and the 10 mV design target of the error budget. The target allows for a sigma from 30 samples being up to 1.21 times low at 90% confidence, and the greatest figure times 1.21 is 7.12 mV, under 10 mV. The histogram is from ``make datasheet-plots`` on the sources of commit 715f524, whose sense amplifier schematic is unchanged since, and its sigmas are within 0.02 mV of these. The bisection has taken 10 steps of a 10 ps transient since commit 8d9ec1f, against 14 steps of 2 ps before, which moved the sigmas by at most 0.013 mV.
+The offset sigma of 30 fixed-seed mismatch samples is 5.45 mV (ss) to 5.89 mV (fs) at the five corners (the CI run of 2026-12-26 on commit 7005628), against the 15 mV limit and the 10 mV design target of the error budget. The target allows for a sigma from 30 samples being up to 1.21 times low at 90% confidence, and the greatest figure times 1.21 is 7.12 mV, under 10 mV. The histogram is from ``make datasheet-plots`` on the sources of commit 715f524, whose sense amplifier schematic is unchanged since, and its sigmas are within 0.02 mV of these. The bisection has taken 10 steps of a 10 ps transient since commit 7005628, against 14 steps of 2 ps before, which moved the sigmas by at most 0.013 mV.
 
 Read stability and write margin
 -------------------------------
 
 .. image:: datasheet_butterfly.png
 
-The butterfly curve is that of the nominal cell at tt, whose read noise margin is 326 mV (``make datasheet-plots`` on the sources of commit 715f524). Under mismatch the rows take the mean less three sigma of 30 samples, whose least figure is 146 mV at sf against 80 mV. The write trip, mean less three sigma, is at least 543 mV (ss) against 250 mV (the CI run of 2026-12-26 on commit 8d9ec1f).
+The butterfly curve is that of the nominal cell at tt, whose read noise margin is 326 mV (``make datasheet-plots`` on the sources of commit 715f524). Under mismatch the rows take the mean less three sigma of 30 samples, whose least figure is 146 mV at sf against 80 mV. The write trip, mean less three sigma, is at least 543 mV (ss) against 250 mV (the CI run of 2026-12-26 on commit 7005628).
 
 Weakest cell
 ------------
@@ -248,7 +248,7 @@ At 100 MHz and tt the macro draws 0.639 mW writing words that flip every bit (ro
 Standby
 -------
 
-With the clock stopped low the macro draws 0.109 uA at ff, 1.98 V and 105 C, averaged 1.9 to 2.0 us after the last access, and 0.112 uA averaged 0.9 to 1.0 us after it, 2.7% more, against the 5% of the project's row ``standby_settled`` (the CI run of 2026-12-26 on commit 8d9ec1f). With the clock stopped high after a read it draws 0.181 uA, settled within 2.1%, against the project's row ``standby_clock_high`` at the same 2 uA. Before the repairs of this release a clock held high drew 8.92 uA, because the selected wordline, SAE and the precharge's release leave PMOS at minimum length off with the full supply across them. Those devices are now ``pfet_01v8_hvt`` (design failure note Standby current with the clock stopped high). The stretch row of 2 uA is met. The bench averaged 40 to 60 ns after the last access until then, which gave 0.201 uA while the current was still falling. The first two attempts, the cell's pull-up length and longer output pull-ups in the sense amplifier, left 5.55 uA. The third put the PMOS of the clock generator and the sense timer that are off in standby on ``pfet_01v8_hvt`` at 1.5 times their width and brought the macro to 0.20 uA, at a cost of 0.034 ns of read access at ss and 0.024 mW at tt. The fifth, which is the design, widened the stages that drive those devices and took the access cost back to 0.018 ns. Of what is left, 132 nA is in the 16 columns and 33 nA of that in the 256 cells. The attempts and the share of each block are given in the design notes under Standby leakage.
+With the clock stopped low the macro draws 0.109 uA at ff, 1.98 V and 105 C, averaged 1.9 to 2.0 us after the last access, and 0.112 uA averaged 0.9 to 1.0 us after it, 2.7% more, against the 5% of the project's row ``standby_settled`` (the CI run of 2026-12-26 on commit 7005628). With the clock stopped high after a read it draws 0.181 uA, settled within 2.1%, against the project's row ``standby_clock_high`` at the same 2 uA. Before the repairs of this release a clock held high drew 8.92 uA, because the selected wordline, SAE and the precharge's release leave PMOS at minimum length off with the full supply across them. Those devices are now ``pfet_01v8_hvt`` (design failure note Standby current with the clock stopped high). The stretch row of 2 uA is met. The bench averaged 40 to 60 ns after the last access until then, which gave 0.201 uA while the current was still falling. The first two attempts, the cell's pull-up length and longer output pull-ups in the sense amplifier, left 5.55 uA. The third put the PMOS of the clock generator and the sense timer that are off in standby on ``pfet_01v8_hvt`` at 1.5 times their width and brought the macro to 0.20 uA, at a cost of 0.034 ns of read access at ss and 0.024 mW at tt. The fifth, which is the design, widened the stages that drive those devices and took the access cost back to 0.018 ns. Of what is left, 132 nA is in the 16 columns and 33 nA of that in the 256 cells. The attempts and the share of each block are given in the design notes under Standby leakage.
 
 Planted faults
 --------------

@@ -22,7 +22,7 @@ Inputs are latched while CLK is low and must be stable from 0.5 ns before the ri
 
 ## Results
 
-The figures below come from the CI run of 2026-12-26 (`.ci/run` on a clean clone of commit 8d9ec1f, with an empty HOME), which ran `signoff run` on both configurations. The datasheet (`doc/datasheet.rst`) gives every row at every corner from the same run. Corners are tt (1.80 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 105 C), sf (1.62 V, 105 C) and fs (1.98 V, -40 C).
+The figures below come from the CI run of 2026-12-26 (`.ci/run` on a clean clone of commit 7005628, with an empty HOME), which ran `signoff run` on both configurations. The datasheet (`doc/datasheet.rst`) gives every row at every corner from the same run. Corners are tt (1.80 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 105 C), sf (1.62 V, 105 C) and fs (1.98 V, -40 C).
 
 In the whole-macro benches (read, pattern, power, standby and the model's transistor read) all 16 columns are the extracted layout of the drawn column, with capacitance only, and the rest of the macro is simulated from the schematics with estimated wire loads. Each run's netlist says so ("column, extracted by Magic"), although the sign-off table of `signoff/sram.toml` labels these rows "schematic", because the rest of the macro is. The bitcell and sense-amplifier rows are judged on the schematic, as the specification asks. The decoder bench holds the clock generator, the sense timer, the address latches and the row decoder on transistors, with the access devices and the extracted wordline wiring of 16 columns on every wordline.
 
@@ -110,39 +110,39 @@ Run the model's read against the transistors at one corner, or the controller's 
 
 ## Run time
 
-The CI run of 2026-12-26 on commit 8d9ec1f was held to two cores of an 8-core machine (`taskset -c 0,1`), as on the smallest machine that CI may run on, with the rest of the machine idle but for the CPU sampler below on a third core. The whole of `.ci/run` took 44.0 minutes of wall time and 84.4 CPU-minutes (user and system time of all its processes, from `/usr/bin/time -v`), against an aim of 30 minutes, and under the 100-minute and 160-CPU-minute bounds that the project keeps and the 90 CPU-minutes that this release aimed at to leave room for the drawn periphery. The CI run on commit b56a4ed, before the changes below, took 74.4 minutes and 138 CPU-minutes on the same two cores.
+The CI run of 2026-12-26 on commit 7005628 was held to two cores of an 8-core machine (`taskset -c 0,1`), as on the smallest machine that CI may run on, with the CPU sampler below on a third core and layout work of the periphery, Magic and short ngspice runs, on the other five (load about 3). The whole of `.ci/run` took 43.8 minutes of wall time and 83.5 CPU-minutes (user and system time of all its processes, from `/usr/bin/time -v`), against an aim of 30 minutes, and under the 100-minute and 160-CPU-minute bounds that the project keeps and the 90 CPU-minutes that this release aimed at to leave room for the drawn periphery. An earlier CI run of the same benches on 2026-12-26, from a commit that was not kept, took 44.0 minutes and 84.4 CPU-minutes with the rest of the machine idle. The CI run on commit b56a4ed, before the changes below, took 74.4 minutes and 138 CPU-minutes on the same two cores.
 
-The CPU time of every process under the clone was read from the process table four times a second during the run (`tclsh scripts/cpu_sample.tcl ROOT PID FILE`) and summed by bench and fault (`tclsh scripts/cpu_table.tcl FILE ROOT`). The sampler saw 82.2 of the 84.4 CPU-minutes. It misses processes that live less than a quarter second (26 of the 150 write-trip runs) and the last quarter second of each. Every deck ends with `rusage all`, and the set-up (netlist loading, subcircuit and parameter expansion, parsing) and elapsed time a run in the table are ngspice's own. ngspice times both on the wall clock, not in CPU time: a run that shared one core with a busy loop reported 33.5 s of analysis against 18.6 s of user and system time. A whole-macro run sets up in 7 to 9 s when it has a core to itself, 5 to 7 s of it in subcircuit and parameter expansion and about 2 s in parsing, and took up to 27 s while three of them shared the two cores. An earlier version of this section said that a whole-macro run spent one to four minutes setting up the kit's device models. That was wrong. It was read from the wall time of runs that were waiting for a core.
+The CPU time of every process under the clone was read from the process table four times a second during the run (`tclsh scripts/cpu_sample.tcl ROOT PID FILE`) and summed by bench and fault (`tclsh scripts/cpu_table.tcl FILE ROOT`). The sampler saw 80.7 of the 83.5 CPU-minutes. It misses processes that live less than a quarter second (2 of the 150 write-trip runs) and the last quarter second of each. Every deck ends with `rusage all`, and the set-up (netlist loading, subcircuit and parameter expansion, parsing) and elapsed time a run in the table are ngspice's own. ngspice times both on the wall clock, not in CPU time: a run that shared one core with a busy loop reported 33.5 s of analysis against 18.6 s of user and system time. A whole-macro run sets up in 7 to 9 s when it has a core to itself, 5 to 7 s of it in subcircuit and parameter expansion and about 2 s in parsing, and took up to 27 s while three of them shared the two cores. An earlier version of this section said that a whole-macro run spent one to four minutes setting up the kit's device models. That was wrong. It was read from the wall time of runs that were waiting for a core.
 
 The last two columns are the before figures. The summed minutes of the run on commit b56a4ed add each run's wall time, waiting included. The sampled CPU minutes come from a run of `.ci/run` on commit 403a3c6, whose sources are those of b56a4ed, sampled in the same way while other simulations shared the machine, and stopped after its pattern, read and column runs. CPU time runs longer on a shared machine than on an idle one, so that column is comparable only within itself.
 
-| Configuration | Bench or check | Runs | CPU minutes, 8d9ec1f | Set-up a run (s) | Elapsed a run (s) | Summed minutes, b56a4ed | CPU minutes, 403a3c6, shared |
+| Configuration | Bench or check | Runs | CPU minutes, 7005628 | Set-up a run (s) | Elapsed a run (s) | Summed minutes, b56a4ed | CPU minutes, 403a3c6, shared |
 |---|---|---|---|---|---|---|---|
-| sram | pattern, 5 corners at 100 MHz and tt at 200 MHz | 6 | 35.9 | 13.7 | 408 | 68.8 | 78.3 (5 runs) |
-| sram | read | 5 | 8.3 | 25.2 | 151 | 14.4 | 9.4 |
-| sram | decoder | 5 | 0.2 | 0.8 | 2.6 | | |
-| sram | sense_offset | 150 | 2.5 | 0.1 | 1.1 | 7.0 | |
-| sram | snm | 150 | 0.7 | 0.2 | 0.4 | 1.7 | |
-| sram | write_trip | 150 (124 sampled) | 0.2 | 0.1 | 0.2 | 1.0 | |
-| sram | power | 1 | 3.6 | 8.2 | 214 | 3.8 | |
-| sram | standby | 1 | 2.4 | 7.7 | 147 | 2.6 | |
-| sram | standby_high | 1 | 2.7 | 6.0 | 166 | 2.3 | |
-| sram | cell_leakage | 1 | 0.0 | 0.1 | 0.1 | 0.0 | |
-| sram | model, 5 corners of 23 ngspice runs (block run, offset with mismatch off and 20 samples, transistor read) and an Icarus read | 115 | 11.6 | 0.5 | 6.2 | 15.5 | |
-| sram | bist_flow (bist and bist_reset under a second) | 1 | 1.4 | | | 1.9 | |
-| sram | fault `half_decoder` (decoder bench, read on b56a4ed) | 5 | 0.2 | 0.7 | 2.4 | 14.5 | |
-| sram | fault `narrow_wordline_pullup` (decoder bench, read on b56a4ed) | 5 | 0.2 | 0.7 | 2.4 | 14.4 | |
-| sram | fault `long_sense_enable_driver` (model at ss) | 23 | 2.6 | 0.5 | 6.8 | 2.9 | |
-| column | read | 5 | 8.7 | 26.9 | 170 | 25.5 | 9.6 |
+| sram | pattern, 5 corners at 100 MHz and tt at 200 MHz | 6 | 33.8 | 19.0 | 385 | 68.8 | 78.3 (5 runs) |
+| sram | read | 5 | 7.4 | 21.8 | 128 | 14.4 | 9.4 |
+| sram | decoder | 5 | 0.3 | 1.0 | 3.4 |  |  |
+| sram | sense_offset | 150 | 3.3 | 0.1 | 1.5 | 7.0 |  |
+| sram | snm | 150 | 1.1 | 0.2 | 0.6 | 1.7 |  |
+| sram | write_trip | 150 (148 sampled) | 0.3 | 0.2 | 0.3 | 1.0 | |
+| sram | power | 1 | 3.2 | 10.7 | 194 | 3.8 |  |
+| sram | standby | 1 | 2.6 | 12.0 | 156 | 2.6 |  |
+| sram | standby_high | 1 | 2.5 | 11.9 | 152 | 2.3 |  |
+| sram | cell_leakage | 1 | 0.0 | 0.2 | 0.2 | 0.0 |  |
+| sram | model, 5 corners of 23 ngspice runs (block run, offset with mismatch off and 20 samples, transistor read) and an Icarus read | 115 | 12.8 | 0.8 | 6.8 | 15.5 |  |
+| sram | bist_flow (bist and bist_reset under a second) | 1 | 1.9 | | | 1.9 | |
+| sram | fault `half_decoder` (decoder bench, read on b56a4ed) | 5 | 0.3 | 1.0 | 3.2 | 14.5 |  |
+| sram | fault `narrow_wordline_pullup` (decoder bench, read on b56a4ed) | 5 | 0.3 | 1.0 | 3.2 | 14.4 |  |
+| sram | fault `long_sense_enable_driver` (model at ss) | 23 | 2.4 | 0.7 | 6.5 | 2.9 |  |
+| column | read | 5 | 7.8 | 25.5 | 168 | 25.5 | 9.6 |
 | column | drc, lvs, pex and the layout fault | | 0.1 | | | 0.3 | 0.1 |
-| both | `signoff`, make, xschem, Magic and the test scripts | | 0.8 | | | | |
-| all | sampled | | 82.2 | | | | |
+| both | `signoff`, make, xschem, Magic and the test scripts | | 0.4 | | | | |
+| all | sampled | | 80.7 | | | | |
 
 The spec check of `signoff/sram.toml` took 41 minutes and its faults 3, against 63 and 11 on b56a4ed. The pattern's six runs are still over two fifths of the CPU time, and the whole-macro reads of the read bench, the column and the model (about 104 s each at tt) nearly a third.
 
 ### Cheaper runs
 
-Each change below was kept only where every row that it reaches held its figure within 2%, and every count exactly, against the CI run on commit b56a4ed at every corner where that row is judged. The times are CPU seconds of single runs (user and system time from `/usr/bin/time`, or from the process sampler), made side by side on this machine while other simulations shared it, so they compare within a pair and are longer than on an idle machine. The CI run on commit 8d9ec1f, with every change below, gave every row within 1.0% of the run on b56a4ed and every count the same.
+Each change below was kept only where every row that it reaches held its figure within 2%, and every count exactly, against the CI run on commit b56a4ed at every corner where that row is judged. The times are CPU seconds of single runs (user and system time from `/usr/bin/time`, or from the process sampler), made side by side on this machine while other simulations shared it, so they compare within a pair and are longer than on an idle machine. The CI run on commit 7005628, with every change below, gave every row within 1.0% of the run on b56a4ed and every count the same.
 
 The timing invariants moved from the pattern bench to the read bench. The pattern measured the precharge gap and the write release at a truncation-error tolerance of 2, which made each of its six runs about half as long again as at the default. The read bench writes two words and reads three at its finer step control (100 ps cap, `trtol=1`), and now times both over its five cycles. Its figures below are from runs on the sources of this release without device bypass, against the pattern's in the CI run on b56a4ed, and bypass then moved them by at most 0.2% (below).
 
@@ -225,7 +225,7 @@ The read bench caps its step at 100 ps and sets ngspice's truncation-error toler
 
 Side by side at tt the 25 ps cap took 157 s and the chosen control 114 s. The read plot of the datasheet, made with the chosen control, holds 104 time points in the 3.5 ns around the read of word 10, against 52 with the old cap and 356 with the reference, and Q rises to 1.804 V where the old cap showed it ringing to 1.963 V.
 
-Until commit 8d9ec1f the pattern bench capped its step at 0.5 ns and set `trtol` to 2, for the gap from precharge off to the first wordline, which was then its only figure that is not a count. That gap is now timed on the read bench (under Cheaper runs above). The comparison below was made at ff at 200 MHz on the circuits of commit bbc8266, with KLU, and every run gave 0 errors and no overlaps.
+Until commit 7005628 the pattern bench capped its step at 0.5 ns and set `trtol` to 2, for the gap from precharge off to the first wordline, which was then its only figure that is not a count. That gap is now timed on the read bench (under Cheaper runs above). The comparison below was made at ff at 200 MHz on the circuits of commit bbc8266, with KLU, and every run gave 0 errors and no overlaps.
 
 | Step control | Gap (ns) | Time (s) |
 |---|---|---|
@@ -240,7 +240,7 @@ Until commit 8d9ec1f the pattern bench capped its step at 0.5 ns and set `trtol`
 
 The times in this table and of the 25 ps read cap are of runs side by side with the chosen control on the same machine; the references and the 25 ps pattern cap ran beside other work and their times are not given.
 
-The power bench keeps its 0.5 ns cap and the default tolerance, with device bypass since commit 8d9ec1f. At tt on the sources of commit eb0a437 it gave 0.6288 mW against 0.6280 mW with a 10 ps cap (+0.1%, 241 s against 1595 s), and 0.6272 mW with `trtol=2` (351 s). The standby bench caps its step at 2 ns, and a copy with a 0.5 ns cap gave both of its windows within 0.1% at ff in twice the time. The write and bitcell benches were not compared.
+The power bench keeps its 0.5 ns cap and the default tolerance, with device bypass since commit 7005628. At tt on the sources of commit eb0a437 it gave 0.6288 mW against 0.6280 mW with a 10 ps cap (+0.1%, 241 s against 1595 s), and 0.6272 mW with `trtol=2` (351 s). The standby bench caps its step at 2 ns, and a copy with a 0.5 ns cap gave both of its windows within 0.1% at ff in twice the time. The write and bitcell benches were not compared.
 
 ## Layout of the repository
 
