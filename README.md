@@ -70,9 +70,22 @@ This release changed no circuit. It made room in CI for the drawn periphery: the
 
 Runs outside CI are recorded in the design notes under Corners, crossings and the weakest cell (30 mismatch samples of the read at sf, least split 347 mV and no read error, and the crossings of the specification's ranges, where every block works and every row holds), made on the circuits before the third to fifth standby attempts and before the repairs of this release, none of which changed the cell or the sense amplifier's devices.
 
-## Column layout
+## Layout
 
-The column is drawn by `layout/column.tcl`, a Magic script (`make layout`, written to `build/layout/column.gds`), and `doc/column_layout.png` is made from it by `scripts/plot_column.py` (`make plot-layout`). It is 7.2 um wide, which is the bitcell pitch, and 56.9 um tall. From the bottom edge it holds the sense amplifier, `precharge_write` (to 21.4 um) and 16 bitcells of 7.2 by 2.2 um, mirrored in pairs that share their supply rails and bitline contacts, with well and substrate taps at every pair. BL and BLB run on metal2 as mirror images, and the wordlines, controls and supplies reach both side edges on metal3 and metal1. The 16 abutted columns take 115.2 by 56.9 um (6,560 um2). With a 10 um strip beside them for the row decoder and a 10 um strip below for the clock generator, sense timer and latches, none of which is drawn yet, the macro is estimated at 125 by 67 um, about 8,400 um2.
+Every block above the bitcell is drawn by a short Magic script under `layout/`, and `make layout` writes each to `build/layout/BLOCK.gds`. The scripts share the paint, contact and device-placement helpers of `layout/paint.tcl`, place the kit's own device generators and paint the wiring between them. Devices whose matching sets a timing or an offset are mirror images about a common line, and every port is labelled on metal in the top cell. Each block has its own configuration of kind analog, `signoff/BLOCK.toml`, which checks DRC in Magic's full rules and the kit's KLayout deck, matches the layout with its schematic, and holds its stage of the timing budget on a short bench with its real load. Every whole-macro run of `signoff/sram.toml` simulates the six extractions, with capacitance only.
+
+| Block | Width x height (um) | Place in the macro's floorplan | Lines that meet it |
+|---|---|---|---|
+| `column` | 7.2 x 56.6 | 16 side by side | WL[15:0], PCHB, WEN, ISO, SAE across both side edges; D, OUT, OUTB at the bottom |
+| `wl_driver` | 9.95 x 2.2 | left of each bitcell row, mirrored in pairs like the cells | WL on metal3 at the row's wordline height, at the right edge |
+| `clock_gen` | 10.0 x 21.4 | left strip, beside the sense timer | PCHB on metal3 at the column's height, PHI2 at 19.3 um, at the right edge |
+| `sense_timer` | 9.2 x 21.4 | left strip, beside the column periphery | SAE, ISO and WEN on metal3 at the column's heights, at the right edge |
+| `predecoder` | 11.41 x 6.29 | bottom-left corner, two of them | four predecoded lines to the wordline drivers |
+| `out_latch` | 7.2 x 5.63 | under each column | OUT and OUTB from the column's bottom edge, Q at its own bottom edge |
+
+The drivers of PCHB, SAE, ISO and WEN sit at the right edges of the clock generator and the sense timer, where their lines start, and the wordline driver's pull-up at the right of its row. The rail heights of the two 21.4 um blocks are those of the column periphery, so that their supplies abut. The macro is not assembled from these blocks yet, so the seams between them are not checked. By the block sizes, 16 columns with the two strips beside them (19.2 um) and the output latches and D latches below (about 8.4 um) come to about 134.4 by 65.0 um, 8,740 um2.
+
+The column is 7.2 um wide, which is the bitcell pitch. From the bottom edge it holds the sense amplifier, `precharge_write` (to 21.4 um) and 16 bitcells of 7.2 by 2.2 um, mirrored in pairs that share their supply rails and bitline contacts, with well and substrate taps at every pair. BL and BLB run on metal2 as mirror images, and the wordlines, controls and supplies reach both side edges on metal3 and metal1. `doc/column_layout.png` is made from it by `scripts/plot_column.py` (`make plot-layout`).
 
 The sense amplifier's cross-coupled pairs and isolation pair are mirror images about the centre line, each device its own instance. The latch nfets have dummy poly at their outer ends, and every isolation device and latch pfet has poly 0.365 um from its gate on both sides. The footer lies across the centre line with its gate contacted at both ends, and the two cross-coupling wires are mirror images that cross on the centre line, where one steps over on metal1 and the other carries the same contacts and pads. The data line D runs over the right half of the sense amplifier on metal2 on its way to the write driver, so a metal2 line tied to D runs over the left half as its mirror. The extraction of the drawn column (`signoff extract signoff/column.toml column`) gives the wiring capacitance of each pair below, before these changes and after them, on the present layout. Sixteen columns side by side have not been drawn, so their abutment is not checked.
 
@@ -250,12 +263,12 @@ The power bench keeps its 0.5 ns cap and the default tolerance, with device bypa
 | `spice` | column, row decoder and macro netlists, typed out by `scripts/gen_array.tcl` |
 | `benches` | ngspice decks, among them the short row-decoder bench, their input sources typed out by `scripts/gen_stimulus.tcl`, the model's block run typed out by `scripts/gen_model.tcl`, and the model bench `benches/model.tcl` |
 | `measure` | read-SNM and write-trip measurements in Python |
-| `layout` | Magic script of the drawn column |
+| `layout` | Magic scripts of the drawn blocks and their shared paint helpers |
 | `model` | real-number SystemVerilog model of the macro and its read testbench |
 | `rtl` | March C- self-test controller |
 | `tb` | the controller's testbench, reset test and their runner |
 | `flow` | the controller's OpenROAD flow settings, constraints and run script |
-| `signoff` | sign-off configurations of the macro and the column, the specification's locked limits and the pending list |
+| `signoff` | sign-off configurations of the macro and of each drawn block, the project's copy of the corners, the specification's locked limits and the pending list |
 | `trials` | configurations outside CI for the passives crossing, the hold sweep, the cycle and clock sweeps and the read power |
 | `scripts` | generators of the array netlists, stimulus and model block run, the plot and figure-table scripts of the datasheet, and the CPU sampler and table of the run-time notes |
 | `tests` | unit tests of the measurements, the planted faults and the model's typical parameters |
