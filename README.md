@@ -24,7 +24,7 @@ Inputs are latched while CLK is low and must be stable from 0.5 ns before the ri
 
 The figures below come from the CI run of 2026-12-26 (`.ci/run` on a clean clone of commit 7005628, with an empty HOME), which ran `signoff run` on both configurations. The datasheet (`doc/datasheet.rst`) gives every row at every corner from the same run. Corners are tt (1.80 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 105 C), sf (1.62 V, 105 C) and fs (1.98 V, -40 C).
 
-In the whole-macro benches (read, pattern, power, standby and the model's transistor read) all 16 columns are the extracted layout of the drawn column, with capacitance only, and the rest of the macro is simulated from the schematics with estimated wire loads. Each run's netlist says so ("column, extracted by Magic"), although the sign-off table of `signoff/sram.toml` labels these rows "schematic", because the rest of the macro is. The bitcell and sense-amplifier rows are judged on the schematic, as the specification asks. The decoder bench holds the clock generator, the sense timer, the address latches and the row decoder on transistors, with the access devices and the extracted wordline wiring of 16 columns on every wordline.
+In the whole-macro benches (read, pattern, power, standby and the model's transistor read) all 16 columns and every periphery block are the extractions of the drawn blocks, with capacitance only: the column, the wordline drivers, the predecoders, the clock generator, the sense timer and the output latches. The input latches and the bench's drivers and loads are the kit's cells, and the wires that no drawn block carries yet (PHI2, LATCH, the predecoded lines and the latched inputs) keep estimated loads. Each run's netlist says so ("column, extracted by Magic"), although the sign-off table of `signoff/sram.toml` labels these rows "schematic", because the kit's cells are. The bitcell and sense-amplifier rows are judged on the schematic, as the specification asks. The decoder bench holds the clock generator, the sense timer, the address latches and the row decoder, with the access devices and the extracted wordline wiring of 16 columns on every wordline. Each drawn block's own row is judged in its own configuration, on its extraction and, for the wordline driver, clock generator and sense timer, with 16 extracted columns on its lines.
 
 | Row | Limit | Netlist | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|---|
@@ -79,11 +79,11 @@ Every block above the bitcell is drawn by a short Magic script under `layout/`, 
 | `column` | 7.2 x 56.6 | 16 side by side | WL[15:0], PCHB, WEN, ISO, SAE across both side edges; D, OUT, OUTB at the bottom |
 | `wl_driver` | 9.95 x 2.2 | left of each bitcell row, mirrored in pairs like the cells | WL on metal3 at the row's wordline height, at the right edge |
 | `clock_gen` | 10.0 x 21.4 | left strip, beside the sense timer | PCHB on metal3 at the column's height, PHI2 at 19.3 um, at the right edge |
-| `sense_timer` | 9.2 x 21.4 | left strip, beside the column periphery | SAE, ISO and WEN on metal3 at the column's heights, at the right edge |
+| `sense_timer` | 9.2 x 20.7 | left strip, beside the column periphery | SAE, ISO and WEN on metal3 at the column's heights, at the right edge |
 | `predecoder` | 11.41 x 6.29 | bottom-left corner, two of them | four predecoded lines to the wordline drivers |
 | `out_latch` | 7.2 x 5.63 | under each column | OUT and OUTB from the column's bottom edge, Q at its own bottom edge |
 
-The drivers of PCHB, SAE, ISO and WEN sit at the right edges of the clock generator and the sense timer, where their lines start, and the wordline driver's pull-up at the right of its row. The rail heights of the two 21.4 um blocks are those of the column periphery, so that their supplies abut. The macro is not assembled from these blocks yet, so the seams between them are not checked. By the block sizes, 16 columns with the two strips beside them (19.2 um) and the output latches and D latches below (about 8.4 um) come to about 134.4 by 65.0 um, 8,740 um2.
+The drivers of PCHB, SAE, ISO and WEN sit at the right edges of the clock generator and the sense timer, where their lines start, and the wordline driver's pull-up at the right of its row. The clock generator is as tall as the column periphery (21.4 um), the sense timer 0.7 um less, and their rail heights are those of the column periphery, so that their supplies abut. The macro is not assembled from these blocks yet, so the seams between them are not checked. By the block sizes, 16 columns with the two strips beside them (19.2 um) and the output latches and D latches below (about 8.4 um) come to about 134.4 by 65.0 um, 8,740 um2.
 
 The column is 7.2 um wide, which is the bitcell pitch. From the bottom edge it holds the sense amplifier, `precharge_write` (to 21.4 um) and 16 bitcells of 7.2 by 2.2 um, mirrored in pairs that share their supply rails and bitline contacts, with well and substrate taps at every pair. BL and BLB run on metal2 as mirror images, and the wordlines, controls and supplies reach both side edges on metal3 and metal1. `doc/column_layout.png` is made from it by `scripts/plot_column.py` (`make plot-layout`).
 
@@ -104,13 +104,13 @@ Run the checkerboard and its inverse at the typical corner, and print its errors
 
     make netlists layout && signoff sim signoff/sram.toml pattern --corner tt
 
-Run the tests, which build every netlist and the column layout, check the generated files, run the unit tests of the measurement scripts and then the whole sign-off of both configurations side by side:
+Run the tests, which build every netlist and every drawn block, check the generated files, run the unit tests of the measurement scripts and then the whole sign-off of the macro's configuration beside those of the six drawn blocks, one after another:
 
     make test
 
-Draw the column and check it alone (DRC, LVS and extraction):
+Draw the blocks and check one of them alone, here the sense timer (DRC, LVS, extraction and its row on its own bench):
 
-    make layout && signoff run signoff/column.toml --only drc,lvs,pex
+    make netlists layout && signoff run signoff/sense_timer.toml
 
 The runs outside CI are `make weakest-cell`, `make crossings`, `make hold-sweep`, `make cycle-sweep`, `make clock-sweep` and `make read-power` (`JOBS` sets the cores, 4 by default). `make datasheet-plots` runs a read and a butterfly at tt and the offset samples of every corner, and draws the datasheet's plots with matplotlib, which `.ci/run` does not install (`python3 -m pip install matplotlib`). The datasheet's table of figures is written from the sign-off values of a CI run by `python3 scripts/figure_table.py RUN doc/figures.rst signoff/sram.toml build/signoff/sram/spec/values.csv signoff/column.toml build/signoff/column/spec/values.csv`, which takes each row's limit from the configuration.
 
