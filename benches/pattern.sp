@@ -1,6 +1,10 @@
 checkerboard and inverse over all 16 words, from a supply ramp
 .include harness.sp
 
+* Devices whose terminals have not moved are not evaluated again. The standby
+* decks leave this out, because it moved their settling figures by more than 2%.
+.option bypass=1
+
 * The pattern's figures are counts, which a relative tolerance of 2e-3 left
 * the same at every corner and at 200 MHz, in a sixth less time.
 .option reltol=2e-3
