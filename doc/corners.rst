@@ -83,4 +83,6 @@ Each block's shortest bench was run once at the crossings of the specification's
      - 708
      - 0
 
-Every block works at every crossing and every row holds, so no case was added as a row. The lowest read SNM, 175 mV, comes with fast transistors at the lowest supply and 105 C, below the 245 mV of the same transistors at 1.98 V and -40 C. The least split comes with slow transistors and low wiring capacitance, because the sense-enable path is then quicker against the cell current than at ss with high wiring (416 mV).
+Every block works at every crossing and every row holds, so no case was added as a row. The lowest read SNM, 175 mV, comes with fast transistors at the lowest supply and 105 C, below the 245 mV of the same transistors at 1.98 V and -40 C. The least split, 391 mV, comes from the run at ss with low wiring R and C. The 416 mV at ss that it was compared with came from a run on other circuits.
+
+The two wiring rows do not move the wiring against the transistors. A corner's res and cap settings select only the kit's resistor and capacitor models, of which the macro holds none, while the column's extraction and the estimated wire loads are plain capacitors that every corner simulates at the same value. On a later drawn periphery the netlist of the ss run at low wiring carried the same capacitors as that of the plain ss run, and the two wiring rows gave exactly the figures of the plain ss and ff reads on the same sources. The difference of 391 against 416 mV came from circuit changes between those runs, not from the wiring. The passives crossing is therefore on the pending list.

@@ -64,7 +64,7 @@ The controller's rows are judged once: its bench and reset test run at zero dela
 
 The model resolves each read against an offset budget of the offset mean's magnitude plus six sigma plus 30 mV, from 20 fixed-seed mismatch samples of the offset deck at each corner, and prints it as `model.offset_budget_mv`: 71.1 mV at tt, 70.1 at ss, 72.8 at ff, 70.4 at sf and 73.4 at fs in the same run. The datasheet gives the samples' mean and sigma.
 
-Every row of the specification is met at every corner, the standby stretch row included. The column configuration (`signoff/column.toml`) ended SIGNOFF PASS with zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match of 122 devices and 25 ports, and its split row met at every corner. Its read bench differs from the macro's only in that the kit's standard cells of the bench and input latches are extracted from the kit's layouts there. The five planted faults were caught: `narrow_wordline_pullup` by `wordline_delay` (0.97 to 2.36 ns against 0.4 ns at the five corners), `half_decoder` by `decoder_wordline` (both accesses with a wrong wordline at every corner), `long_sense_enable_driver` by `model_access_slow`, the model's access at ss alone (5.028 ns), `down_elements_upwards` by `bist_bench`, and the layout fault `missing_bitline_contact` by LVS. Both configurations ended SIGNOFF PASS, and the pending list was empty.
+Every row of the specification is met at every corner, the standby stretch row included. The column configuration (`signoff/column.toml`) ended SIGNOFF PASS with zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match of 122 devices and 25 ports, and its split row met at every corner. Its read bench differs from the macro's only in that the kit's standard cells of the bench and input latches are extracted from the kit's layouts there. The five planted faults were caught: `narrow_wordline_pullup` by `wordline_delay` (0.97 to 2.36 ns against 0.4 ns at the five corners), `half_decoder` by `decoder_wordline` (both accesses with a wrong wordline at every corner), `long_sense_enable_driver` by `model_access_slow`, the model's access at ss alone (5.028 ns), `down_elements_upwards` by `bist_bench`, and the layout fault `missing_bitline_contact` by LVS. Both configurations ended SIGNOFF PASS, and the pending list was empty. The pending list now names the passives crossing, which the sign-off's single extraction at nominal can't run (design notes, Crossings).
 
 This release changed no circuit. It made room in CI for the drawn periphery: the precharge invariants are timed on the read bench, the pattern keeps its counts at a looser step control, the pattern, power and read decks skip devices whose terminals have not moved, and the two decoder faults are judged on a short bench of the row decoder (under Run time). Against the CI run on commit b56a4ed, every row's figure is within 1.0% and every count is the same. The datasheet now gives the rated cycle time of 4.5 ns with the least CLK high and low times of 1.25 and 2.25 ns (under Clock, from `make cycle-sweep` and `make clock-sweep`) and the read power of 0.743 mW at 100 MHz and tt beside the write power (under Power, from `make read-power`). The repairs of the release before, on commit 1946c40, are recorded in the design failure notes, and the hold margin from `make hold-sweep` on those circuits is 0.073 ns at ss and 0.135 ns at ff against the 0.3 ns hold, timed at the pins (datasheet, Pin rules).
 
