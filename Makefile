@@ -48,33 +48,40 @@ check-generated:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# Both configurations run side by side, and the target fails when either of
-# them ends SIGNOFF FAIL or can't be read. A whole-macro ngspice run on the
-# extracted column holds about 2.3 GB, so the runs at once are bounded by
-# memory (3 GB each) as well as by cores. The column's five reads take one
-# core. The macro takes half the cores from four cores up, and every core
-# below that, because a read at tt spent 193 s with four to six whole-macro
-# runs beside it against 82 s with one. Its own set-up takes 7 to 9 s.
+# The macro's configuration runs beside a chain of the drawn blocks' own, in the order of DRAWN, and
+# the target fails when any of them ends SIGNOFF FAIL or can't be read. A
+# whole-macro ngspice run on the extracted blocks holds about 2.3 GB, so the
+# runs at once are bounded by memory (3 GB each) as well as by cores. The
+# chain takes one core. The macro takes half the cores from four cores up, and
+# every core below that, because a read at tt spent 193 s with four to six
+# whole-macro runs beside it against 82 s with one. Its own set-up takes 7 to 9 s.
 signoff: netlists check-generated layout
 	@mkdir -p build
 	cores=$$(nproc); runs=$$(awk '/MemAvailable/ {print int($$2 / 3000000)}' /proc/meminfo); \
 	[ $$runs -ge 2 ] || runs=2; \
 	share=$$(( cores >= 4 ? cores / 2 : cores )); \
 	sram_jobs=$$(( runs - 1 < share ? runs - 1 : share )); \
-	echo "signoff runs: $$sram_jobs for sram, 1 for column"; \
-	signoff run -j 1 signoff/column.toml > build/signoff_column.log 2>&1 & column=$$!; \
+	echo "signoff runs: $$sram_jobs for sram, 1 for $(DRAWN) in turn"; \
+	( status=0; for block in $(DRAWN); do \
+	    signoff run -j 1 signoff/$$block.toml > build/signoff_$$block.log 2>&1 || status=1; \
+	  done; exit $$status ) & blocks=$$!; \
 	signoff run -j $$sram_jobs signoff/sram.toml; sram=$$?; \
-	wait $$column; column_status=$$?; \
-	cat build/signoff_column.log; \
-	test $$sram -eq 0 && test $$column_status -eq 0
+	wait $$blocks; blocks_status=$$?; \
+	for block in $(DRAWN); do cat build/signoff_$$block.log; done; \
+	test $$sram -eq 0 && test $$blocks_status -eq 0
 
 test: netlists check-generated unit signoff
 
-layout: build/layout/column.gds
+# every drawn block, one Magic script each, sharing the paint helpers
+DRAWN := column wl_driver predecoder clock_gen sense_timer out_latch
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
-build/layout/column.gds: layout/column.tcl
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl layout/paint.tcl
 	@mkdir -p $(dir $@)
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< </dev/null > build/layout/column.log
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< </dev/null > build/layout/$*.log
+	@test -s $@
 
 plot-layout: doc/column_layout.png
 

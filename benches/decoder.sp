@@ -36,11 +36,7 @@ xlatch_a3 a3 latch 0 0 vdd vdd a3_latched sky130_fd_sc_hd__dlxtp_1
 
 xdecoder a0_latched a1_latched a2_latched a3_latched phi2 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 row_decoder
 
-* control and input wires, as in the macro
-c_pchb_wire pchb 0 25f
-c_sae_wire sae 0 25f
-c_iso_wire iso 0 25f
-c_wen_wire wen 0 25f
+* wires that no drawn block carries, as in the macro
 c_phi2_wire phi2 0 25f
 c_latch_wire latch 0 25f
 c_a0_latched_wire a0_latched 0 5f

@@ -47,10 +47,6 @@ proc expand {path} {
                 continue
             }
             lappend lines {*}[expand $target]
-        } elseif {[regexp -nocase {^\s*\.option\s+bypass} $line]} {
-            # The model is judged against the read without device bypass,
-            # which moved its access error at sf from 0.49 to 0.58%.
-            continue
         } else {
             lappend lines $line
         }

@@ -1,13 +1,12 @@
 checkerboard and inverse over all 16 words, from a supply ramp
 .include harness.sp
 
-* Devices whose terminals have not moved are not evaluated again. The standby
-* decks leave this out, because it moved their settling figures by more than 2%.
-.option bypass=1
-
 * The pattern's figures are counts, which a relative tolerance of 2e-3 left
-* the same at every corner and at 200 MHz, in a sixth less time.
-.option reltol=2e-3
+* the same at every corner and at 200 MHz, in a sixth less time. At the
+* default truncation-error tolerance ngspice stepped up to 0.3 ns through
+* the sense latch's decision and flipped it at ss on the drawn periphery;
+* at 2 the decision matches a 50 ps cap.
+.option reltol=2e-3 trtol=2
 
 .param period_ns=10
 .param period={period_ns*1n}

@@ -1,10 +1,6 @@
 average power alternately writing all zeros and all ones at 100 MHz
 .include harness.sp
 
-* Devices whose terminals have not moved are not evaluated again. The standby
-* decks leave this out, because it moved their settling figures by more than 2%.
-.option bypass=1
-
 .param period_ns=10
 .param period={period_ns*1n}
 .param first_rise={period}

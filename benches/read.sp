@@ -1,10 +1,6 @@
 read access and bitline split of the 16x16 macro
 .include harness.sp
 
-* Devices whose terminals have not moved are not evaluated again. The model
-* bench drops this line from its copy of the deck.
-.option bypass=1
-
 .param period_ns=10
 .param period={period_ns*1n}
 .param first_rise={period}

@@ -1,7 +1,7 @@
 Corners, crossings and the weakest cell
 =======================================
 
-The sign-off corners are tt (1.80 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 105 C), sf (1.62 V, 105 C) and fs (1.98 V, -40 C). The runs below go beyond them and are made outside CI, by ``make weakest-cell`` and ``make crossings``. Every whole-macro figure here is simulated with the extracted column in all 16 columns, and every bitcell and sense-amplifier figure on the schematic, as the rows ask.
+The sign-off corners are tt (1.80 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 105 C), sf (1.62 V, 105 C) and fs (1.98 V, -40 C). The runs below go beyond them and are made outside CI, by ``make weakest-cell`` and ``make crossings``. Every whole-macro figure here is simulated with the extractions of the drawn column in all 16 columns and of the drawn wordline drivers, predecoders, clock generator, sense timer and output latches, capacitance only, and every bitcell and sense-amplifier figure on the schematic, as the rows ask. Both were run on 2026-12-26 on the sources committed after them as the drawn periphery, one thread a run.
 
 Weakest cell
 ------------
@@ -15,22 +15,24 @@ The read bench runs at sf with 30 fixed-seed mismatch samples (``make weakest-ce
      - Without mismatch
      - 30 samples
    * - Least split at SAE
-     - 513 mV
-     - 347 mV
+     - 710 mV
+     - 549 mV
    * - Split of one read, mean and sigma
-     - 523 mV (48 reads)
-     - 524 mV, 57 mV (10.9%)
+     - 712 mV (48 reads)
+     - 716 mV, 62 mV (8.7%)
    * - Sigma of the mean split of a sample
      -
-     - 29 mV (5.6%)
+     - 20 mV (2.8%)
    * - Worst access
-     - 1.684 ns
-     - 1.726 ns
+     - 1.779 ns
+     - 1.810 ns
    * - Read errors
      - 0
      - 0
 
-The error budget allows the read current of one cell a sigma of 7% of the split. The spread measured from read to read is 10.9%, of which 5.6% is common to all columns of a sample (the sense timer and clock generator draw once for the whole macro) and about 9.4% is the column's own, which includes the precharge, the isolation devices and the wiring besides the cell. At sf the nominal split of 523 mV less 30 mV of systematic terms still exceeds six sigma of the random terms, 6 x sqrt(5.7^2 + 57^2) = 344 mV, so the budget closes with the measured spread in place of its 7% term. The least split of 347 mV is well above the 150 mV that the project's own row asks for, and no design change was needed here.
+The error budget allows the read current of one cell a sigma of 7% of the split. The spread measured from read to read is 8.7%, of which 2.8% is common to all columns of a sample (the sense timer and clock generator draw once for the whole macro) and about 8.2% is the column's own, which includes the precharge, the isolation devices and the wiring besides the cell. At sf the nominal split of 710 mV less 30 mV of systematic terms still exceeds six sigma of the random terms, 6 x sqrt(5.9^2 + 62^2) = 374 mV, so the budget closes with the measured spread in place of its 7% term. The least split of 549 mV is well above the 150 mV that the project's own row asks for, and no design change was needed here.
+
+The run before the periphery was drawn, on circuits before the third to fifth standby attempts and with the read bench's old time step, gave a least split of 347 mV against 513 mV without mismatch, a spread of 10.9% and a worst access of 1.726 ns. The split is larger now because the drawn sense timer fires SAE later against the wordline (design failure note Late sense enable on the drawn periphery).
 
 Crossings
 ---------
@@ -48,41 +50,41 @@ Each block's shortest bench was run once at the crossings of the specification's
      - Split (mV)
      - Read errors
    * - ss, 1.62 V, 105 C
-     - 5.63
+     - 5.60
      - 229
      - 578
-     - 1.949
-     - 425
+     - 2.043
+     - 553
      - 0
    * - ff, 1.98 V, -40 C
-     - 5.68
+     - 5.66
      - 245
      - 887
-     - 0.982
-     - 726
+     - 1.044
+     - 1073
      - 0
    * - ff, 1.62 V, 105 C
-     - 5.63
+     - 5.60
      - 175
      - 660
-     - 1.460
-     - 481
+     - 1.547
+     - 756
      - 0
    * - ss, 1.62 V, -40 C, low wiring R and C
      -
      -
      -
-     - 2.011
-     - 391
+     - 2.174
+     - 753
      - 0
    * - ff, 1.98 V, 105 C, high wiring R and C
      -
      -
      -
-     - 1.119
-     - 708
+     - 1.136
+     - 965
      - 0
 
-Every block works at every crossing and every row holds, so no case was added as a row. The lowest read SNM, 175 mV, comes with fast transistors at the lowest supply and 105 C, below the 245 mV of the same transistors at 1.98 V and -40 C. The least split, 391 mV, comes from the run at ss with low wiring R and C. The 416 mV at ss that it was compared with came from a run on other circuits.
+Every block works at every crossing and every row holds, so no case was added as a row. The lowest read SNM, 175 mV, comes with fast transistors at the lowest supply and 105 C, below the 245 mV of the same transistors at 1.98 V and -40 C. The least split of the crossings, 553 mV, comes with slow transistors hot, against 753 mV at ss.
 
-The two wiring rows do not move the wiring against the transistors. A corner's res and cap settings select only the kit's resistor and capacitor models, of which the macro holds none, while the column's extraction and the estimated wire loads are plain capacitors that every corner simulates at the same value. On a later drawn periphery the netlist of the ss run at low wiring carried the same capacitors as that of the plain ss run, and the two wiring rows gave exactly the figures of the plain ss and ff reads on the same sources. The difference of 391 against 416 mV came from circuit changes between those runs, not from the wiring. The passives crossing is therefore on the pending list.
+The two wiring crossings gave exactly the figures of the plain ss and ff reads on the same sources. The extraction that every run simulates is made once, at nominal, and the corner's res and cap settings select only the kit's resistor and capacitor models, of which the macro holds none, so these runs do not move the wiring against the transistors. An earlier version of these notes read a difference between them and the ss read, which came from circuit changes between the two runs. The passives crossing is on the pending list until the drawn wiring is run at its extremes.

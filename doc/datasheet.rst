@@ -125,7 +125,7 @@ The macro is rated for a cycle time of at least 4.5 ns (222 MHz), with CLK high 
      - 256 wrong bits, 60 wrong wordlines
      - 256 wrong bits, 60 wrong wordlines
 
-With too short a low time, Q keeps the word of the read before. With too short a high time, about half the bits of most reads are wrong, which fits writes that end before the cells have flipped, because the write drivers are on only while PHI2 is high. The sense enable never overlapped a write. These runs were made on the circuits of commit b56a4ed with the pattern deck of commit 7005628 before its relative tolerance of 2e-3 was set, one thread a run, and took about 290 CPU-minutes for their 42 runs on a machine shared with other simulations. The 4.5 ns period was run on its own at ss and sf and passed.
+With too short a low time, Q keeps the word of the read before. With too short a high time, about half the bits of most reads are wrong, which fits writes that end before the cells have flipped, because the write drivers are on only while PHI2 is high. The sense enable never overlapped a write. These runs were made on the circuits of commit b56a4ed with the pattern deck of commit 7005628 before its relative tolerance of 2e-3 was set, one thread a run, and took about 290 CPU-minutes for their 42 runs on a machine shared with other simulations. The 4.5 ns period was run on its own at ss and sf and passed. That deck ran at the default truncation-error tolerance, which on the drawn periphery was found to cross a sense latch's decision in one step and read wrong words at ss (design failure note Pattern errors at ss on the drawn periphery), so a wrong read at the shortest passing times may be the simulator's rather than the circuit's and the ratings err long; the sweeps have not been run on the drawn periphery or at the pattern's present step control, while the pattern at 200 MHz, a 5 ns cycle, passed at every corner on the drawn periphery at the present step control (runs outside CI; CI judges it at tt).
 
 Figures
 -------
@@ -260,13 +260,13 @@ Planted faults
      - Slip
      - Caught by
    * - ``narrow_wordline_pullup``
-     - wordline driver pull-up drawn narrow
+     - wordline driver pull-up drawn with two fingers where four were meant, in the schematic and the layout
      - ``wordline_delay`` (PHI2 to the highest wordline over 0.4 ns on the decoder bench)
    * - ``half_decoder``
      - the second predecoder gets A2 on both inputs, so every address raises one wordline, not always its own
      - ``decoder_wordline`` (accesses of the decoder bench with a wrong wordline)
    * - ``long_sense_enable_driver``
-     - SAE driver of the sense timer drawn at ten times its length, so every read is later but still resolves
+     - SAE driver of the sense timer drawn at ten times its length in the schematic and the layout, so every read is later but still resolves
      - ``model_access_slow`` (model access over 4.0 ns at ss)
    * - ``missing_bitline_contact``
      - one bitline contact left out of the drawn column
@@ -278,6 +278,40 @@ Planted faults
 Area
 ----
 
-The drawn column is 7.2 um wide and 56.9 um tall, and 16 of them take 115.2 by 56.9 um. With strips of 10 um for the row decoder and for the clock generator, sense timer and latches, which are not drawn, the macro is estimated at 125 by 67 um, about 8,400 um2.
+Every block but the bitcell's own row is drawn, and the macro is not yet assembled from them. The blocks' sizes are given in the table, with the area that each block's configuration reports for its drawn outline.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Width x height (um)
+     - Outline area (um2)
+     - Count in the macro
+   * - ``column``
+     - 7.2 x 56.6
+     - 419.0
+     - 16
+   * - ``wl_driver``
+     - 9.95 x 2.2
+     - 29.2
+     - 16
+   * - ``clock_gen``
+     - 10.0 x 21.4
+     - 214.0
+     - 1
+   * - ``sense_timer``
+     - 9.2 x 20.7
+     - 190.4
+     - 1
+   * - ``predecoder``
+     - 11.41 x 6.29
+     - 71.7
+     - 2
+   * - ``out_latch``
+     - 7.2 x 5.63
+     - 40.5
+     - 16
+
+The outline of the column and of the wordline driver includes the rails and wells that they share with their neighbours, so it exceeds their width times their pitch. The 16 columns take 115.2 by 56.6 um. The clock generator and the sense timer side by side make a left strip of 19.2 um beside the column periphery, which also holds the wordline drivers, and the output latches with the kit's D latches (2.72 um tall) make a bottom strip of about 8.4 um. The macro then comes to about 134.4 by 65.0 um, 8,740 um2, to be confirmed by its assembly.
 
 .. image:: column_layout.png

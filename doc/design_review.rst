@@ -140,7 +140,7 @@ Review of the layout, model and controller plan
 Review of the drawn macro plan
 ------------------------------
 
-Rows C1 to C4 of this review concern the periphery's layout and the macro's assembly, which are not drawn yet.
+Rows C1 to C4 of this review concern the periphery's layout and the macro's assembly. The five periphery blocks are drawn, and C1 and C4 are covered by their runs. C2 and C3 are covered only once the macro is assembled from the drawn blocks, which is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -151,6 +151,26 @@ Rows C1 to C4 of this review concern the periphery's layout and the macro's asse
      - Severity
      - Fix
      - Covered by
+   * - C1
+     - ``narrow_wordline_pullup`` and ``long_sense_enable_driver`` patched only the xschem sources of ``wl_driver`` and ``sense_timer``. Once those blocks are listed with a layout, every run simulates their extraction, so an unchanged layout keeps the fault out of the circuit, and a match against the patched schematic fails, which is no catch.
+     - high
+     - Each fault patches the schematic and the layout script alike and its build rebuilds both. The sense timer's SAE driver is drawn from its gate length, so that the tenfold length still extracts and matches, and the wordline driver's pull-up from its finger count.
+     - both faults caught in CI on the extracted blocks, ``wordline_delay`` and ``model_access_slow``, in the CI run named in the README
+   * - C2
+     - A 12 by 12 um bottom-left corner had to hold two predecoders, most of the clock generator and sense timer (about 180 um of device width, over 210 um2 at the kit's densest cells) and five latches of 15 um2, so the 9,000 um2 area failed at 9,160 to 9,500 um2.
+     - medium
+     - The clock generator and sense timer are drawn 21.4 um tall to sit beside the column periphery, with their drivers at the right edge where their lines start. The area row of the project's own at 10,000 um2 belongs to the assembled macro.
+     - not covered yet, ``sram16x16.area_um2`` in the macro's configuration once it is assembled
+   * - C3
+     - LATCH, PHI2, the predecoded lines and the latched address keep estimated capacitors in the SPICE levels, and the assembled macro's LVS compares the layout with those levels, where signoff fails any ideal element.
+     - medium
+     - The estimates that a drawn block's extraction now carries (wordlines, PCHB, WEN, ISO, SAE) have left the SPICE levels. The rest are to be kept out of the netlist that LVS reads.
+     - not covered yet, the LVS of the assembled macro
+   * - C4
+     - A block's configuration that lists only that block simulates the column from its schematic, which holds no wire loads, so the wordline loses 16 x 2.2 fF and a driver about 30% over its 0.4 ns stage could pass.
+     - medium
+     - The configurations of the wordline driver, clock generator and sense timer list the drawn column too, and their benches load the lines with 16 extracted columns.
+     - the rows of ``signoff/wl_driver.toml``, ``signoff/clock_gen.toml`` and ``signoff/sense_timer.toml`` at every corner
    * - C5
      - Timed at half swing of WEN, the release of the write drivers could pass with 0.05 ns to spare while precharge and write driver still conducted together, because at ff WEN needs 40 to 55 ps more to fall from 0.99 V to 0.45 V, where the write pull-downs stop.
      - medium
@@ -189,5 +209,5 @@ Rows E1 to E4 concern the runs of CI, which had to come to 90 CPU-minutes held t
    * - E4
      - Device bypass set through ``[spice] options`` would also reach the 550 mismatch runs, and compared only on read, pattern and model at tt and ss it would leave the power, standby and precharge-gap figures unseen, though they are made of the very currents and edges that bypass may skip.
      - medium
-     - Bypass was compared side by side on every row that it reaches, at every corner where the row is judged. It moved the standby settling figures and the model's access error by more than 2%, so ``.option bypass=1`` stands in the pattern, power and read decks alone, whose counts it left exact and whose figures it moved by at most 0.9%, and the model bench drops it from its copy of the read.
+     - Bypass was compared side by side on every row that it reaches, at every corner where the row is judged. It moved the standby settling figures and the model's access error by more than 2%, so ``.option bypass=1`` stands in the pattern, power and read decks alone, whose counts it left exact and whose figures it moved by at most 0.9%, and the model bench drops it from its copy of the read. On the drawn periphery it was taken out of those decks too, because in the pattern at ss it doubled the wrong reads that the pattern's coarse step then made (design failure note Pattern errors at ss on the drawn periphery).
      - side-by-side pairs in the README under Run time

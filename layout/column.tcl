@@ -1,120 +1,17 @@
+# The bitline column: sense amplifier, precharge_write and 16 bitcells, one
+# bitcell pitch wide, with its wordlines and controls reaching both side edges.
+source [file join [pwd] layout paint.tcl]
+
 set pitch 7.2
 set cell_height 2.2
 set array_bottom 21.4
 set words 16
-set output [file join [pwd] build layout]
-file mkdir $output
 
-drc off
-snap internal
-load column
-select top cell
-
-# cell-local transform, used by the bitcell
-set origin_x 0.0
-set origin_y 0.0
-set flip 1
-
-proc at {y} {
-    global origin_y flip
-    return [expr {$origin_y + $flip * $y}]
-}
-
-proc um {value} {
-    return [format %.3fum $value]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    global origin_x
-    set ya [at $y1]
-    set yb [at $y2]
-    if {$ya > $yb} { lassign [list $yb $ya] ya yb }
-    box [um [expr {$origin_x + $x1}]] [um $ya] [um [expr {$origin_x + $x2}]] [um $yb]
-    paint $layer
-}
-
-proc square {layer x y size} {
-    set half [expr {$size / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-# one generated layout for each device size
-array set devices {}
-proc fet {type w l x y {turn 0}} {
-    global devices origin_x
-    set key "$type $w $l"
-    if {![info exists devices($key)]} {
-        box 0 0 0 0
-        set device [string map {hvt 01v8_hvt} $type]
-        if {$device eq $type} {
-            set device ${type}_01v8
-        }
-        magic::gencell sky130::sky130_fd_pr__$device scratch \
-            w $w l $l nf 1 m 1 guard 0 topc 0 botc 0
-        set devices($key) [instance list celldef scratch]
-        select cell scratch
-        delete
-    }
-    box 0 0 0 0
-    set px [um [expr {$origin_x + $x}]]
-    set py [um [at $y]]
-    if {$turn} {
-        getcell $devices($key) 90 child 0 0 parent $px $py
-    } else {
-        getcell $devices($key) child 0 0 parent $px $py
-    }
-    select clear
-}
-
-# contact stacks, from a poly or an m1 pad up to the named layer
-proc polycon {x y {top metal1}} {
-    square poly $x $y 0.33
-    square pc $x $y 0.17
-    rect li [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
-    if {$top eq "li"} return
-    square viali $x $y 0.17
-    square metal1 $x $y 0.29
-    if {$top eq "metal1"} return
-    up $x $y $top
-}
-
-proc up {x y top} {
-    square metal1 $x $y 0.32
-    square via1 $x $y 0.26
-    square metal2 $x $y 0.32
-    if {$top eq "metal2"} return
-    square metal2 $x $y 0.38
-    square via2 $x $y 0.28
-    square metal3 $x $y 0.38
-}
-
-proc liup {x y} {
-    square li $x $y 0.33
-    square viali $x $y 0.17
-    square metal1 $x $y 0.29
-}
-
-proc tap {kind x y} {
-    if {$kind eq "n"} {
-        square nsd $x $y 0.42
-        square nsc $x $y 0.17
-    } else {
-        square psd $x $y 0.42
-        square psc $x $y 0.17
-    }
-    liup $x $y
-}
+begin column
 
 proc hline {layer y width} {
     global pitch
-    set half [expr {$width / 2.0}]
-    rect $layer 0 [expr {$y - $half}] $pitch [expr {$y + $half}]
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    label $name c $layer
-    port make
+    hstrip $layer 0 $pitch $y $width
 }
 
 # bitcell: vss rail on the lower edge, bitline contacts and vdd on the upper edge,
@@ -490,15 +387,5 @@ pin d metal2 4.2 0 4.4 0.2
 set y [expr {$array_bottom + 8 * $cell_height}]
 pin bl metal2 [expr {$bitline_x - 0.1}] [expr {$y - 0.5}] [expr {$bitline_x + 0.1}] [expr {$y + 0.5}]
 pin blb metal2 [expr {$pitch - $bitline_x - 0.1}] [expr {$y - 0.5}] [expr {$pitch - $bitline_x + 0.1}] [expr {$y + 0.5}]
-select top cell
-drc on
-drc check
-drc catchup
-puts "drc errors: [drc list count total]"
-if {[info exists ::env(DRC_REPORT)]} {
-    foreach {why boxes} [drc listall why] {
-        foreach b $boxes { puts "DRC: $why :: [lmap v $b {expr {$v * 0.005}}]" }
-    }
-}
-gds write [file join $output column.gds]
+finish column
 quit -noprompt

@@ -1,25 +1,27 @@
 import csv
+import os
 import sys
 import tomllib
 
 # usage: python3 scripts/figure_table.py RUN_NAME OUTFILE CONFIG.toml VALUES.csv [CONFIG.toml VALUES.csv ...]
 # Each sign-off configuration is paired with the values table of its run. The limits come from the
 # configuration and the files that it includes, and a row with several values at one corner (a
-# mean less and plus three sigma) is shown by its worst value against its limit.
+# mean less and plus three sigma) is shown by its worst value against its limit. Rows of a drawn
+# block's own configuration are named BLOCK.ROW.
 
 CORNERS = ["tt", "ss", "ff", "sf", "fs"]
 
 # where each row's figure comes from
-WHOLE_MACRO = "transistors, extracted column"
+WHOLE_MACRO = "transistors, extracted blocks"
 SOURCES = {
     "sense_offset_sigma": "schematic, 30 mismatch samples",
     "read_snm": "schematic, 30 mismatch samples",
     "write_trip": "schematic, 30 mismatch samples",
     "cell_leakage": "schematic",
-    "column_split": "transistors, extracted column",
-    "decoder_wordline": "transistors, row decoder with the array's wordline load",
-    "wordline_delay": "transistors, row decoder with the array's wordline load",
-    "model_read_access": "model against transistors, extracted column",
+    "column_split": "transistors, extracted blocks",
+    "decoder_wordline": "transistors, extracted row decoder with the array's wordline load",
+    "wordline_delay": "transistors, extracted row decoder with the array's wordline load",
+    "model_read_access": "model against transistors, extracted blocks",
     "model_access": "model",
     "model_access_slow": "model",
     "model_split": "model",
@@ -28,6 +30,16 @@ SOURCES = {
     "bist_setup_slack": "routed controller, OpenROAD",
     "bist_hold_slack": "routed controller, OpenROAD",
     "bist_route_violations": "routed controller, OpenROAD",
+}
+
+# configurations whose rows keep their own names
+MACRO_CONFIGS = {"sram", "column"}
+BLOCK_SOURCES = {
+    "wl_driver": "transistors, extracted wordline driver and 16 extracted columns",
+    "clock_gen": "transistors, extracted clock generator and 16 extracted columns",
+    "sense_timer": "transistors, extracted sense timer and 16 extracted columns",
+    "predecoder": "transistors, extracted predecoder",
+    "out_latch": "transistors, extracted output latch",
 }
 
 
@@ -59,15 +71,21 @@ def main():
     units = {}
     order = []
     limits = {}
+    sources = {}
     for config, path in pairs:
-        limits.update(read_limits(config))
+        stem = os.path.splitext(os.path.basename(config))[0]
+        prefix = "" if stem in MACRO_CONFIGS else stem + "."
+        for row, limit in read_limits(config).items():
+            limits[prefix + row] = limit
         with open(path) as handle:
             reader = csv.DictReader(handle)
             if reader.fieldnames is None or not {"row", "where", "value", "unit"} <= set(reader.fieldnames):
                 print(f"{path}: not a values table", file=sys.stderr)
                 return 1
             for record in reader:
-                name = record["row"]
+                name = prefix + record["row"]
+                if prefix:
+                    sources[name] = BLOCK_SOURCES.get(stem, "transistors, extracted " + stem)
                 corner = record["where"].split(",")[0].split()[0]
                 if name not in rows:
                     rows[name] = {}
@@ -108,7 +126,7 @@ def main():
             else:
                 worst = min(values) if sense == "min" else max(values)
                 lines.append(f"     - {worst:.4g}")
-        lines.append(f"     - {SOURCES.get(name, WHOLE_MACRO)}")
+        lines.append(f"     - {sources.get(name) or SOURCES.get(name, WHOLE_MACRO)}")
     with open(outfile, "w") as handle:
         handle.write("\n".join(lines) + "\n")
     return 0

@@ -60,12 +60,11 @@ for {set w 0} {$w < 16} {incr w} {
     } else {
         lappend lines "xdriver$w 0 vdd phi2 wl$w vdd 0 wl_driver"
     }
-    lappend lines "c_wl${w}_wire wl$w 0 18f"
 }
 lappend lines ""
 lappend lines "* sense timer"
 lappend lines "xtimer phi2 we sae iso wen vdd 0 sense_timer"
-foreach wire {pchb sae iso wen phi2 latch} {
+foreach wire {phi2 latch} {
     lappend lines "c_${wire}_wire $wire 0 25f"
 }
 lappend lines ""

@@ -11,7 +11,8 @@ C {lab_pin.sym} 20 30 0 0 {name=l2 lab=clkb}
 C {lab_pin.sym} -20 0 0 1 {name=l3 lab=clk}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
 T {small load on the clock pin, hvt at 1.5x because it is off while clk is high} 60 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 160 0 0 {name=M1n W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 160 0 0 {name=M1n W=1.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {1.5 for the drawn clkb wiring, the widest that clears the clk contact} 60 140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 130 0 0 {name=l5 lab=clkb}
 C {lab_pin.sym} 20 190 0 0 {name=l6 lab=vss}
 C {lab_pin.sym} -20 160 0 1 {name=l7 lab=clk}
@@ -40,12 +41,12 @@ C {lab_pin.sym} 320 190 0 0 {name=l22 lab=phi1_raw}
 C {lab_pin.sym} 280 160 0 1 {name=l23 lab=phi2_delayed}
 C {lab_pin.sym} 320 160 0 0 {name=l24 lab=vdd}
 T {stacked pull-up, 3x for rise} 360 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 320 0 0 {name=M3na W=1.3 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 320 0 0 {name=M3na W=1.6 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 290 0 0 {name=l25 lab=phi1_raw}
 C {lab_pin.sym} 320 350 0 0 {name=l26 lab=vss}
 C {lab_pin.sym} 280 320 0 1 {name=l27 lab=clkd}
 C {lab_pin.sym} 320 320 0 0 {name=l28 lab=vss}
-T {wider for the hvt load} 360 300 0 0 0.2 0.2 {}
+T {wider for the hvt load and the drawn phi1_raw wiring} 360 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 480 0 0 {name=M3nb W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 450 0 0 {name=l29 lab=phi1_raw}
 C {lab_pin.sym} 320 510 0 0 {name=l30 lab=vss}
@@ -75,6 +76,7 @@ C {lab_pin.sym} 620 510 0 0 {name=l46 lab=vss}
 C {lab_pin.sym} 580 480 0 1 {name=l47 lab=phi1_delayed}
 C {lab_pin.sym} 620 480 0 0 {name=l48 lab=vss}
 T {phi1 delay} 840 -80 0 0 0.3 0.3 {}
+T {two stages, the drawn wiring of phi1_raw and phi1_delayed gives the gap that four stages gave before} 840 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 900 0 0 0 {name=M5ap W=1.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 0 {name=l49 lab=vdd}
 C {lab_pin.sym} 920 30 0 0 {name=l50 lab=phi1_delay1}
@@ -88,35 +90,15 @@ C {lab_pin.sym} 880 160 0 1 {name=l55 lab=phi1_raw}
 C {lab_pin.sym} 920 160 0 0 {name=l56 lab=vss}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 900 320 0 0 {name=M5bp W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 920 290 0 0 {name=l57 lab=vdd}
-C {lab_pin.sym} 920 350 0 0 {name=l58 lab=phi1_delay2}
+C {lab_pin.sym} 920 350 0 0 {name=l58 lab=phi1_delayed}
 C {lab_pin.sym} 880 320 0 1 {name=l59 lab=phi1_delay1}
 C {lab_pin.sym} 920 320 0 0 {name=l60 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 900 480 0 0 {name=M5bn W=0.65 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 450 0 0 {name=l61 lab=phi1_delay2}
+C {lab_pin.sym} 920 450 0 0 {name=l61 lab=phi1_delayed}
 C {lab_pin.sym} 920 510 0 0 {name=l62 lab=vss}
 C {lab_pin.sym} 880 480 0 1 {name=l63 lab=phi1_delay1}
 C {lab_pin.sym} 920 480 0 0 {name=l64 lab=vss}
 T {wider for the hvt load} 960 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 900 640 0 0 {name=M5cp W=1.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
-C {lab_pin.sym} 920 610 0 0 {name=l65 lab=vdd}
-C {lab_pin.sym} 920 670 0 0 {name=l66 lab=phi1_delay3}
-C {lab_pin.sym} 880 640 0 1 {name=l67 lab=phi1_delay2}
-C {lab_pin.sym} 920 640 0 0 {name=l68 lab=vdd}
-T {hvt at 1.5x like the first stage} 960 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 800 0 0 {name=M5cn W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 770 0 0 {name=l69 lab=phi1_delay3}
-C {lab_pin.sym} 920 830 0 0 {name=l70 lab=vss}
-C {lab_pin.sym} 880 800 0 1 {name=l71 lab=phi1_delay2}
-C {lab_pin.sym} 920 800 0 0 {name=l72 lab=vss}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 900 960 0 0 {name=M5dp W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
-C {lab_pin.sym} 920 930 0 0 {name=l73 lab=vdd}
-C {lab_pin.sym} 920 990 0 0 {name=l74 lab=phi1_delayed}
-C {lab_pin.sym} 880 960 0 1 {name=l75 lab=phi1_delay3}
-C {lab_pin.sym} 920 960 0 0 {name=l76 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1120 0 0 {name=M5dn W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 1090 0 0 {name=l77 lab=phi1_delayed}
-C {lab_pin.sym} 920 1150 0 0 {name=l78 lab=vss}
-C {lab_pin.sym} 880 1120 0 1 {name=l79 lab=phi1_delay3}
 C {lab_pin.sym} 920 1120 0 0 {name=l80 lab=vss}
 T {phi2 delay} 1140 -80 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 0 0 0 {name=M6ap W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
@@ -228,12 +210,12 @@ C {lab_pin.sym} 2120 30 0 0 {name=l154 lab=phi2b}
 C {lab_pin.sym} 2080 0 0 1 {name=l155 lab=phi2_raw}
 C {lab_pin.sym} 2120 0 0 0 {name=l156 lab=vdd}
 T {first stage of the phi2 buffer, hvt at 1.5x because it is off while clk is high} 2160 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 160 0 0 {name=M13n W=1.3 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 160 0 0 {name=M13n W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 130 0 0 {name=l157 lab=phi2b}
 C {lab_pin.sym} 2120 190 0 0 {name=l158 lab=vss}
 C {lab_pin.sym} 2080 160 0 1 {name=l159 lab=phi2_raw}
 C {lab_pin.sym} 2120 160 0 0 {name=l160 lab=vss}
-T {sized for the hvt driver} 2160 140 0 0 0.2 0.2 {}
+T {sized for the hvt driver, 2 for the drawn phi2b wiring} 2160 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 2100 320 0 0 {name=M14p W=12 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 2120 290 0 0 {name=l161 lab=vdd}
 C {lab_pin.sym} 2120 350 0 0 {name=l162 lab=phi2}
@@ -253,7 +235,6 @@ C {opin.sym} -300 -220 0 0 {name=p5 lab=latch}
 C {iopin.sym} -300 -200 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -300 -180 0 0 {name=p7 lab=vss}
 T {hvt, nothing waits for this rise} 960 300 0 0 0.2 0.2 {}
-T {hvt, nothing waits for this rise} 960 940 0 0 0.2 0.2 {}
 T {long} 1260 460 0 0 0.2 0.2 {}
 T {hvt} 1260 620 0 0 0.2 0.2 {}
 T {long} 1260 1100 0 0 0.2 0.2 {}

@@ -5,23 +5,24 @@ V {}
 S {}
 E {}
 T {sense delay chain} -60 -80 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 0 0 0 {name=M1p W=0.84 L=0.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 0 0 0 {name=M1p W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 20 30 0 0 {name=l2 lab=delay1}
 C {lab_pin.sym} -20 0 0 1 {name=l3 lab=phi2}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-T {margin over the wordline rise; at L=0.2, because the drawn column split only 190 mv at ss with L=0.15; hvt, nothing waits for its rise} 60 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 160 0 0 {name=M1n W=0.42 L=0.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {margin over the wordline rise; hvt, nothing waits for its rise} 60 -20 0 0 0.2 0.2 {}
+T {back at L=0.15, with M1n at 0.75 and M2p at 1.1, because the drawn wiring of this block and the clock generator split 1.1 V at sense enable with L=0.2; M2p hvt, because at L=0.15 an svt M2p more than doubled the standby current at ff} 60 10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 160 0 0 {name=M1n W=0.75 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 130 0 0 {name=l5 lab=delay1}
 C {lab_pin.sym} 20 190 0 0 {name=l6 lab=vss}
 C {lab_pin.sym} -20 160 0 1 {name=l7 lab=phi2}
 C {lab_pin.sym} 20 160 0 0 {name=l8 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 320 0 0 {name=M2p W=0.84 L=0.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 320 0 0 {name=M2p W=1.1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 290 0 0 {name=l9 lab=vdd}
 C {lab_pin.sym} 20 350 0 0 {name=l10 lab=phi2_delayed}
 C {lab_pin.sym} -20 320 0 1 {name=l11 lab=delay1}
 C {lab_pin.sym} 20 320 0 0 {name=l12 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 480 0 0 {name=M2n W=0.42 L=0.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 480 0 0 {name=M2n W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 450 0 0 {name=l13 lab=phi2_delayed}
 C {lab_pin.sym} 20 510 0 0 {name=l14 lab=vss}
 C {lab_pin.sym} -20 480 0 1 {name=l15 lab=delay1}
