@@ -1,7 +1,7 @@
 Corners, crossings and the weakest cell
 =======================================
 
-The sign-off corners are tt (1.80 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 105 C), sf (1.62 V, 105 C) and fs (1.98 V, -40 C). The runs below go beyond them and are made outside CI, by ``make weakest-cell`` and ``make crossings``. Every whole-macro figure here is simulated with the extractions of the drawn column in all 16 columns and of the drawn wordline drivers, predecoders, clock generator, sense timer and output latches, capacitance only, and every bitcell and sense-amplifier figure on the schematic, as the rows ask. Both were run on 2026-12-26 on the sources committed after them as the drawn periphery, one thread a run.
+The sign-off corners are tt (1.80 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 105 C), sf (1.62 V, 105 C) and fs (1.98 V, -40 C). The runs below go beyond them and are made outside CI, by ``make weakest-cell`` and ``make crossings``. Every whole-macro figure here is simulated with the extractions of the drawn column in all 16 columns and of the drawn wordline drivers, predecoders, clock generator, sense timer and output latches, capacitance only, and every bitcell and sense-amplifier figure on the schematic, as the rows ask. Both were run on 2026-12-26, one thread a run. The crossings ran on the circuits first committed as the drawn periphery in commit 791dbe0, whose read deck still had device bypass; the weakest-cell run was repeated on commit df5a4d4, which holds the same circuits and reads without bypass.
 
 Weakest cell
 ------------
@@ -15,22 +15,22 @@ The read bench runs at sf with 30 fixed-seed mismatch samples (``make weakest-ce
      - Without mismatch
      - 30 samples
    * - Least split at SAE
-     - 710 mV
-     - 549 mV
+     - 708 mV
+     - 552 mV
    * - Split of one read, mean and sigma
      - 712 mV (48 reads)
      - 716 mV, 62 mV (8.7%)
    * - Sigma of the mean split of a sample
      -
-     - 20 mV (2.8%)
+     - 21 mV (2.9%)
    * - Worst access
      - 1.779 ns
-     - 1.810 ns
+     - 1.808 ns
    * - Read errors
      - 0
      - 0
 
-The error budget allows the read current of one cell a sigma of 7% of the split. The spread measured from read to read is 8.7%, of which 2.8% is common to all columns of a sample (the sense timer and clock generator draw once for the whole macro) and about 8.2% is the column's own, which includes the precharge, the isolation devices and the wiring besides the cell. At sf the nominal split of 710 mV less 30 mV of systematic terms still exceeds six sigma of the random terms, 6 x sqrt(5.9^2 + 62^2) = 374 mV, so the budget closes with the measured spread in place of its 7% term. The least split of 549 mV is well above the 150 mV that the project's own row asks for, and no design change was needed here.
+The error budget allows the read current of one cell a sigma of 7% of the split. The spread measured from read to read is 8.7%, of which 2.9% is common to all columns of a sample (the sense timer and clock generator draw once for the whole macro) and about 8.2% is the column's own, which includes the precharge, the isolation devices and the wiring besides the cell. At sf the nominal split of 708 mV less 30 mV of systematic terms still exceeds six sigma of the random terms, 6 x sqrt(5.5^2 + 62^2) = 374 mV with the offset sigma of 5.5 mV at sf, so the budget closes with the measured spread in place of its 7% term. The least split of 552 mV is well above the 150 mV that the project's own row asks for, and no design change was needed here.
 
 The run before the periphery was drawn, on circuits before the third to fifth standby attempts and with the read bench's old time step, gave a least split of 347 mV against 513 mV without mismatch, a spread of 10.9% and a worst access of 1.726 ns. The split is larger now because the drawn sense timer fires SAE later against the wordline (design failure note Late sense enable on the drawn periphery).
 

@@ -41,4 +41,4 @@ At every finer step control the read is right, and the latch nodes agree within 
 Fix
 ---
 
-The pattern deck runs at ``trtol=2`` again, as it did before CI was shortened, keeping the relative tolerance of 2e-3 and the 0.5 ns cap. With it the pattern read no wrong bit and raised no wrong wordline at any of the five corners, at 100 MHz and at 200 MHz (``signoff sim signoff/sram.toml pattern --corner C`` on the drawn periphery, one run folder a corner, outside CI). Each run takes about half as long again as at the default tolerance, which CI's time bounds allow.
+The pattern deck runs at ``trtol=2`` again, as it did before CI was shortened, keeping the relative tolerance of 2e-3 and the 0.5 ns cap. With it the pattern read no wrong bit and raised no wrong wordline at any of the five corners, at 100 MHz and at 200 MHz (``signoff sim signoff/sram.toml pattern --corner C`` on the drawn periphery, one run folder a corner, outside CI). The whole ss pattern at the default tolerance with a 50 ps cap, as a reference, also read no wrong bit and raised no wrong wordline (902 s of analysis, run once outside CI). Each run at ``trtol=2`` takes about half as long again as at the default tolerance, which CI's time bounds allow.

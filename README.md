@@ -22,53 +22,58 @@ Inputs are latched while CLK is low and must be stable from 0.5 ns before the ri
 
 ## Results
 
-The figures below come from the CI run of 2026-12-26 (`.ci/run` on a clean clone of commit 7005628, with an empty HOME), which ran `signoff run` on both configurations. The datasheet (`doc/datasheet.rst`) gives every row at every corner from the same run. Corners are tt (1.80 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 105 C), sf (1.62 V, 105 C) and fs (1.98 V, -40 C).
+The figures below come from the CI run of 2026-12-26 (`.ci/run` on a clean clone of commit df5a4d4, with an empty HOME), which ran `signoff run` on the macro's configuration and on the six configurations of the drawn blocks. The datasheet (`doc/datasheet.rst`) gives every row at every corner from the same run. Corners are tt (1.80 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 105 C), sf (1.62 V, 105 C) and fs (1.98 V, -40 C).
 
-In the whole-macro benches (read, pattern, power, standby and the model's transistor read) all 16 columns and every periphery block are the extractions of the drawn blocks, with capacitance only: the column, the wordline drivers, the predecoders, the clock generator, the sense timer and the output latches. The input latches and the bench's drivers and loads are the kit's cells, and the wires that no drawn block carries yet (PHI2, LATCH, the predecoded lines and the latched inputs) keep estimated loads. Each run's netlist says so ("column, extracted by Magic"), although the sign-off table of `signoff/sram.toml` labels these rows "schematic", because the kit's cells are. The bitcell and sense-amplifier rows are judged on the schematic, as the specification asks. The decoder bench holds the clock generator, the sense timer, the address latches and the row decoder, with the access devices and the extracted wordline wiring of 16 columns on every wordline. Each drawn block's own row is judged in its own configuration, on its extraction and, for the wordline driver, clock generator and sense timer, with 16 extracted columns on its lines.
+In the whole-macro benches (read, pattern, power, standby and the model's transistor read) all 16 columns and every periphery block are the extractions of the drawn blocks, with capacitance only: the column, the wordline drivers, the predecoders, the clock generator, the sense timer and the output latches. The input latches and the bench's drivers and loads are the kit's cells on their schematics, and the wires that no drawn block carries yet (PHI2, LATCH, the predecoded lines and the latched inputs) keep estimated loads. Each run's netlist says so ("column, extracted by Magic" and the same for each block), although the sign-off table of `signoff/sram.toml` labels these rows "schematic", because the kit's cells are. The bitcell and sense-amplifier rows are judged on the schematic, as the specification asks. The decoder bench holds the clock generator, the sense timer, the address latches and the row decoder, all drawn blocks extracted, with the access devices and the extracted wordline wiring of 16 columns on every wordline. The column's configuration reads with the extracted column and the kit's cells extracted, and the periphery on its schematics. Each drawn block's own row is judged in its own configuration, on its extraction and, for the wordline driver, clock generator and sense timer, with 16 extracted columns on its lines.
 
 | Row | Limit | Netlist | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|---|
-| Read access, CLK to the last Q crossing | at most 4.0 ns | extracted column | 1.354 | 2.028 | 1.077 | 1.666 | 1.092 |
-| Checkerboard and inverse, errors | 0 | extracted column | 0 | 0 | 0 | 0 | 0 |
-| Checkerboard and inverse at 200 MHz, errors (stretch) | 0 | extracted column | 0 | | | | |
-| Sense offset sigma, 30 samples (mV) | at most 15 | schematic | 5.69 | 5.45 | 5.80 | 5.54 | 5.89 |
-| Bitline split at sense enable (mV) | at least 120 | extracted column | 484 | 414 | 641 | 486 | 492 |
+| Read access, CLK to the last Q crossing | at most 4.0 ns | extracted column and periphery | 1.417 | 2.176 | 1.136 | 1.779 | 1.125 |
+| Checkerboard and inverse, errors | 0 | extracted column and periphery | 0 | 0 | 0 | 0 | 0 |
+| Checkerboard and inverse at 200 MHz, errors (stretch) | 0 | extracted column and periphery | 0 | | | | |
+| Sense offset sigma, 30 samples (mV) | at most 15 | schematic | 5.67 | 5.42 | 5.76 | 5.53 | 5.86 |
+| Bitline split at sense enable (mV) | at least 120 | extracted column and periphery | 690 | 755 | 965 | 709 | 685 |
 | Read SNM, mean minus three sigma, 30 samples (mV) | at least 80 | schematic | 245 | 273 | 173 | 146 | 342 |
-| Write trip, mean minus three sigma, 30 samples (mV) | at least 250 | schematic | 723 | 543 | 911 | 714 | 734 |
-| Write power at 100 MHz (mW) | at most 0.7 | extracted column | 0.639 | | | | |
-| Standby current, clock stopped low, 1.9 to 2.0 us after the last access (uA, stretch) | at most 2 at ff | extracted column | | | 0.109 | | |
-| Model against transistors, read access error (%) | at most 15 | model, extracted column | 0.78 | 0.76 | 0.35 | 0.49 | 0.62 |
+| Write trip, mean minus three sigma, 30 samples (mV) | at least 250 | schematic | 723 | 544 | 911 | 714 | 734 |
+| Write power at 100 MHz (mW) | at most 0.7 | extracted column and periphery | 0.657 | | | | |
+| Standby current, clock stopped low, 1.9 to 2.0 us after the last access (uA, stretch) | at most 2 at ff | extracted column and periphery | | | 0.133 | | |
+| Model against transistors, read access error (%) | at most 15 | model, extracted column and periphery | 0.75 | 0.24 | 0.32 | 0.29 | 0.50 |
 | March C- controller around the model, wrong verdicts | 0 | controller, Icarus | 0 | | | | |
 | Controller reset test, unknown outputs | 0 | controller, Icarus | 0 | | | | |
 | Controller setup slack, slow corner, 5% derate (ns) | at least 0 | routed controller | 2.595 | | | | |
 | Controller hold slack, fast corner, 5% derate (ns) | at least 0 | routed controller | 0.125 | | | | |
 | Controller routing violations | 0 | routed controller | 0 | | | | |
-| Column split, column configuration (mV) | at least 120 | extracted column | 484 | 412 | 642 | 487 | 491 |
-| Read errors (own row) | 0 | extracted column | 0 | 0 | 0 | 0 | 0 |
-| Read accesses with a wrong wordline (own row) | 0 | extracted column | 0 | 0 | 0 | 0 | 0 |
-| Decoder bench accesses with a wrong wordline (own row) | 0 | row decoder, array load | 0 | 0 | 0 | 0 | 0 |
-| PHI2 to the highest wordline, decoder bench (ns, own row) | at most 0.4 | row decoder, array load | 0.230 | 0.358 | 0.178 | 0.291 | 0.179 |
-| Precharge off to first wordline, read bench (ns, own row) | at least 0.1 | extracted column | 0.274 | 0.440 | 0.192 | 0.348 | 0.216 |
-| WEN at 0.45 V after a write to PCHB at VDD - 0.6 V, read bench (ns, own row) | at least 0.05 | extracted column | 0.198 | 0.341 | 0.128 | 0.314 | 0.106 |
-| Time with two wordlines high (ns, own row) | 0 | extracted column | 0 | 0 | 0 | 0 | 0 |
-| Time with WEN and SAE both high (ns, own row) | 0 | extracted column | 0 | 0 | 0 | 0 | 0 |
-| Split against the offset budget (mV, own row) | at least 150 | extracted column | 484 | 414 | 641 | 486 | 492 |
-| Model read access (ns, own row) | at most 4.0 | model | 1.364 | 2.044 | 1.081 | 1.676 | 1.099 |
-| Model split at sense enable (mV, own row) | at least 150 | model | 506 | 464 | 664 | 507 | 515 |
+| Column split, column configuration (mV) | at least 120 | extracted column, schematic periphery | 383 | 354 | 573 | 390 | 386 |
+| Read errors (own row) | 0 | extracted column and periphery | 0 | 0 | 0 | 0 | 0 |
+| Read accesses with a wrong wordline (own row) | 0 | extracted column and periphery | 0 | 0 | 0 | 0 | 0 |
+| Decoder bench accesses with a wrong wordline (own row) | 0 | extracted periphery, array load | 0 | 0 | 0 | 0 | 0 |
+| PHI2 to the highest wordline, decoder bench (ns, own row) | at most 0.4 | extracted periphery, array load | 0.217 | 0.341 | 0.165 | 0.279 | 0.166 |
+| Precharge off to first wordline, read bench (ns, own row) | at least 0.1 | extracted column and periphery | 0.273 | 0.453 | 0.186 | 0.349 | 0.212 |
+| WEN at 0.45 V after a write to PCHB at VDD - 0.6 V, read bench (ns, own row) | at least 0.05 | extracted column and periphery | 0.422 | 0.624 | 0.332 | 0.618 | 0.264 |
+| Time with two wordlines high (ns, own row) | 0 | extracted column and periphery | 0 | 0 | 0 | 0 | 0 |
+| Time with WEN and SAE both high (ns, own row) | 0 | extracted column and periphery | 0 | 0 | 0 | 0 | 0 |
+| Split against the offset budget (mV, own row) | at least 150 | extracted column and periphery | 690 | 755 | 965 | 709 | 685 |
+| Model read access (ns, own row) | at most 4.0 | model | 1.428 | 2.181 | 1.140 | 1.784 | 1.131 |
+| Model split at sense enable (mV, own row) | at least 150 | model | 708 | 813 | 993 | 726 | 695 |
 | Leakage of one cell (nA, own row) | at most 3.9 at ff | schematic | | | 0.129 | | |
-| Standby 0.9 to 1.0 us against 1.9 to 2.0 us after the last access (%, own row) | at most 5 at ff | extracted column | | | 2.7 | | |
-| Standby current, clock stopped high after a read (uA, own row) | at most 2 at ff | extracted column | | | 0.181 | | |
-| Standby with the clock stopped high, 0.9 to 1.0 us against 1.9 to 2.0 us (%, own row) | at most 5 at ff | extracted column | | | 2.1 | | |
+| Standby 0.9 to 1.0 us against 1.9 to 2.0 us after the last access (%, own row) | at most 5 at ff | extracted column and periphery | | | 1.8 | | |
+| Standby current, clock stopped high after a read (uA, own row) | at most 2 at ff | extracted column and periphery | | | 0.207 | | |
+| Standby with the clock stopped high, 0.9 to 1.0 us against 1.9 to 2.0 us (%, own row) | at most 5 at ff | extracted column and periphery | | | 1.1 | | |
+| Wordline driver, PHI2 to its wordline (ns, `signoff/wl_driver.toml`) | at most 0.4 | extracted driver, 16 extracted columns | 0.213 | 0.333 | 0.161 | 0.274 | 0.163 |
+| Predecoder, latched address to predecoded line (ns, `signoff/predecoder.toml`) | at most 0.5 | extracted predecoder, estimated line load | 0.315 | 0.474 | 0.245 | 0.370 | 0.264 |
+| Clock generator, CLK to PHI2 (ns, `signoff/clock_gen.toml`) | at most 1.2 | extracted clock generator, 16 extracted columns | 0.551 | 0.816 | 0.460 | 0.673 | 0.449 |
+| Sense timer, PHI2 to SAE (ns, `signoff/sense_timer.toml`) | at most 1.1 | extracted sense timer, 16 extracted columns | 0.390 | 0.655 | 0.315 | 0.487 | 0.308 |
+| Output latch, OUT to Q (ns, `signoff/out_latch.toml`) | at most 0.8 | extracted output latch, pin load | 0.262 | 0.390 | 0.204 | 0.328 | 0.208 |
 
 The controller's rows are judged once: its bench and reset test run at zero delay, and its flow times its own slow (`ss_n40C_1v60`) and fast (`ff_n40C_1v95`) Liberty corners in one run. The controller synthesises to 186 cells of `sky130_fd_sc_hd`, with 40 flip-flops, and is placed and routed as 296 instances on a core of 4,723 um2 at 55% utilisation. Its reference is in the controller notes (`doc/self_test.rst`).
 
-The model resolves each read against an offset budget of the offset mean's magnitude plus six sigma plus 30 mV, from 20 fixed-seed mismatch samples of the offset deck at each corner, and prints it as `model.offset_budget_mv`: 71.1 mV at tt, 70.1 at ss, 72.8 at ff, 70.4 at sf and 73.4 at fs in the same run. The datasheet gives the samples' mean and sigma.
+The model resolves each read against an offset budget of the offset mean's magnitude plus six sigma plus 30 mV, from 20 fixed-seed mismatch samples of the offset deck at each corner, and prints it as `model.offset_budget_mv`: 71.0 mV at tt, 69.9 at ss, 72.6 at ff, 70.4 at sf and 73.3 at fs in the same run. The datasheet gives the samples' mean and sigma.
 
-Every row of the specification is met at every corner, the standby stretch row included. The column configuration (`signoff/column.toml`) ended SIGNOFF PASS with zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match of 122 devices and 25 ports, and its split row met at every corner. Its read bench differs from the macro's only in that the kit's standard cells of the bench and input latches are extracted from the kit's layouts there. The five planted faults were caught: `narrow_wordline_pullup` by `wordline_delay` (0.97 to 2.36 ns against 0.4 ns at the five corners), `half_decoder` by `decoder_wordline` (both accesses with a wrong wordline at every corner), `long_sense_enable_driver` by `model_access_slow`, the model's access at ss alone (5.028 ns), `down_elements_upwards` by `bist_bench`, and the layout fault `missing_bitline_contact` by LVS. Both configurations ended SIGNOFF PASS, and the pending list was empty. The pending list now names the passives crossing, which the sign-off's single extraction at nominal can't run (design notes, Crossings).
+Every row of the specification is met at every corner, the standby stretch row included, with the column and all five periphery blocks extracted. Each of the six drawn blocks' configurations ended SIGNOFF PASS with zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match (column 122 devices and 25 ports, wordline driver 8 and 6, predecoder 28 and 8, clock generator 38 and 7, sense timer 24 and 7, output latch 18 and 6) and its row at every corner. The five planted faults were caught: `narrow_wordline_pullup`, which narrows the drawn wordline driver's pull-up in its schematic and its layout script together, by `wordline_delay` (0.480 ns against 0.4 ns at ss, 0.220 to 0.384 ns at the other corners), `half_decoder` by `decoder_wordline` (both accesses with a wrong wordline at every corner), `long_sense_enable_driver`, which draws the sense timer's SAE driver ten times as long in schematic and layout, by `model_access_slow` (5.057 ns at ss), `down_elements_upwards` by `bist_bench`, and the layout fault `missing_bitline_contact` by LVS. The macro's configuration and the six blocks' configurations ended SIGNOFF PASS. The pending list names the assembled macro, which is not built yet, and the passives crossing, which the sign-off's single extraction at nominal can't run (design notes, Crossings).
 
-This release changed no circuit. It made room in CI for the drawn periphery: the precharge invariants are timed on the read bench, the pattern keeps its counts at a looser step control, the pattern, power and read decks skip devices whose terminals have not moved, and the two decoder faults are judged on a short bench of the row decoder (under Run time). Against the CI run on commit b56a4ed, every row's figure is within 1.0% and every count is the same. The datasheet now gives the rated cycle time of 4.5 ns with the least CLK high and low times of 1.25 and 2.25 ns (under Clock, from `make cycle-sweep` and `make clock-sweep`) and the read power of 0.743 mW at 100 MHz and tt beside the write power (under Power, from `make read-power`). The repairs of the release before, on commit 1946c40, are recorded in the design failure notes, and the hold margin from `make hold-sweep` on those circuits is 0.073 ns at ss and 0.135 ns at ff against the 0.3 ns hold, timed at the pins (datasheet, Pin rules).
+This release draws the periphery. Against the CI run on commit 7005628, on the schematic periphery with estimated wires, the read access is 3.0% to 7.3% longer (1.354 to 1.417 ns at tt, 2.028 to 2.176 ns at ss), the write power 2.9% higher (0.639 to 0.657 mW), the clock-low standby 0.109 to 0.133 uA and the clock-high standby 0.181 to 0.207 uA at ff, because the drawn wiring is heavier than the estimates were and the clock generator and sense timer were recentred on it. The split at sense enable grew (484 to 690 mV at tt, 414 to 755 mV at ss), because the drawn sense timer fires SAE later against the wordline, and the release of the write drivers before precharge doubled (0.198 to 0.422 ns at tt). Every row holds with a wide margin. The design failure notes record what the drawn periphery met on the way: wells and shorts in the first layouts, the predecoder's extracted delay, the fault geometry, the extracted timing that moved SAE and PHI2, and the pattern's wrong reads at ss, which were the simulator's step and not the circuit (Pattern errors at ss on the drawn periphery). The datasheet's rated cycle of 4.5 ns with CLK high at least 1.25 ns and low at least 2.25 ns, the read power of 0.743 mW and the hold margins of 0.073 ns at ss and 0.135 ns at ff come from sweeps on the schematic periphery before this release (datasheet, Clock, Power and Pin rules) and have not been repeated on the drawn blocks.
 
-Runs outside CI are recorded in the design notes under Corners, crossings and the weakest cell (30 mismatch samples of the read at sf, least split 347 mV and no read error, and the crossings of the specification's ranges, where every block works and every row holds), made on the circuits before the third to fifth standby attempts and before the repairs of this release, none of which changed the cell or the sense amplifier's devices.
+Runs outside CI are recorded in the design notes under Corners, crossings and the weakest cell, made on the drawn periphery with the circuits of this release: 30 mismatch samples of the read at sf, least split 552 mV and no read error, worst access 1.808 ns, and the crossings of the specification's ranges, where every block works and every row holds.
 
 ## Layout
 
@@ -123,35 +128,38 @@ Run the model's read against the transistors at one corner, or the controller's 
 
 ## Run time
 
-The CI run of 2026-12-26 on commit 7005628 was held to two cores of an 8-core machine (`taskset -c 0,1`), as on the smallest machine that CI may run on, with the CPU sampler below on a third core and layout work of the periphery, Magic and short ngspice runs, on the other five (load about 3). The whole of `.ci/run` took 43.8 minutes of wall time and 83.5 CPU-minutes (user and system time of all its processes, from `/usr/bin/time -v`), against an aim of 30 minutes, and under the 100-minute and 160-CPU-minute bounds that the project keeps and the 90 CPU-minutes that this release aimed at to leave room for the drawn periphery. An earlier CI run of the same benches on 2026-12-26, from a commit that was not kept, took 44.0 minutes and 84.4 CPU-minutes with the rest of the machine idle. The CI run on commit b56a4ed, before the changes below, took 74.4 minutes and 138 CPU-minutes on the same two cores.
+The CI run of 2026-12-26 on commit df5a4d4 was held to two cores of an 8-core machine (`taskset -c 0,1`), as on the smallest machine that CI may run on, with the CPU sampler below on a third core and, for its first 16 minutes, one ngspice run of the pattern on a fourth; the rest of the machine was idle. The whole of `.ci/run` took 71.9 minutes of wall time and 134.5 CPU-minutes (user and system time of all its processes, from `/usr/bin/time -v`), under the 100-minute and 160-CPU-minute bounds that the project keeps, and more than twice the aim of 30 minutes, which was not measured on 8 cores in this release. The macro's configuration ran its spec check in 68 minutes and its faults in 4, while the six configurations of the drawn blocks ran one after another beside it and were done after 29 minutes. The CI run on commit 7005628, before the periphery was drawn, took 43.8 minutes and 83.5 CPU-minutes on the same two cores. Of the 51 CPU-minutes more, 30 are the pattern's, which runs at a tighter step control again (design failure note Pattern errors at ss on the drawn periphery), 8 the blocks' own configurations, and the rest the whole-macro runs, which now simulate every periphery block's extraction and run without device bypass.
 
-The CPU time of every process under the clone was read from the process table four times a second during the run (`tclsh scripts/cpu_sample.tcl ROOT PID FILE`) and summed by bench and fault (`tclsh scripts/cpu_table.tcl FILE ROOT`). The sampler saw 80.7 of the 83.5 CPU-minutes. It misses processes that live less than a quarter second (2 of the 150 write-trip runs) and the last quarter second of each. Every deck ends with `rusage all`, and the set-up (netlist loading, subcircuit and parameter expansion, parsing) and elapsed time a run in the table are ngspice's own. ngspice times both on the wall clock, not in CPU time: a run that shared one core with a busy loop reported 33.5 s of analysis against 18.6 s of user and system time. A whole-macro run sets up in 7 to 9 s when it has a core to itself, 5 to 7 s of it in subcircuit and parameter expansion and about 2 s in parsing, and took up to 27 s while three of them shared the two cores. An earlier version of this section said that a whole-macro run spent one to four minutes setting up the kit's device models. That was wrong. It was read from the wall time of runs that were waiting for a core.
+The CPU time of every process under the clone was read from the process table four times a second during the run (`tclsh scripts/cpu_sample.tcl ROOT PID FILE`) and summed by bench and fault (`tclsh scripts/cpu_table.tcl FILE ROOT`). The sampler saw 132.1 of the 134.5 CPU-minutes. It misses processes that live less than a quarter second and the last quarter second of each. Every deck ends with `rusage all`, and the set-up (netlist loading, subcircuit and parameter expansion, parsing) and elapsed time a run in the table are ngspice's own. ngspice times both on the wall clock, not in CPU time: a run that shared one core with a busy loop reported 33.5 s of analysis against 18.6 s of user and system time. A whole-macro run sets up in 7 to 9 s when it has a core to itself, and the read bench's runs averaged 34.5 s while they shared the two cores with others. Groups under 0.05 CPU-minutes are left out.
 
-The last two columns are the before figures. The summed minutes of the run on commit b56a4ed add each run's wall time, waiting included. The sampled CPU minutes come from a run of `.ci/run` on commit 403a3c6, whose sources are those of b56a4ed, sampled in the same way while other simulations shared the machine, and stopped after its pattern, read and column runs. CPU time runs longer on a shared machine than on an idle one, so that column is comparable only within itself.
+| Configuration | Bench or check | Runs | CPU minutes, df5a4d4 | Set-up a run (s) | Elapsed a run (s) | CPU minutes, 7005628 |
+|---|---|---|---|---|---|---|
+| sram | pattern, 5 corners at 100 MHz and tt at 200 MHz | 6 | 64.0 | 23.1 | 753 | 33.8 |
+| sram | read | 5 | 9.9 | 34.5 | 210 | 7.4 |
+| sram | decoder | 5 | 0.4 | 1.5 | 5.1 | 0.3 |
+| sram | sense_offset | 150 | 3.5 | 0.1 | 1.5 | 3.3 |
+| sram | snm | 150 | 1.4 | 0.3 | 0.7 | 1.1 |
+| sram | write_trip | 150 | 0.6 | 0.3 | 0.4 | 0.3 |
+| sram | power | 1 | 4.4 | 14.1 | 267 | 3.2 |
+| sram | standby | 1 | 3.0 | 12.1 | 179 | 2.6 |
+| sram | standby_high | 1 | 3.2 | 12.2 | 191 | 2.5 |
+| sram | cell_leakage | 1 | 0.0 | 0.2 | 0.2 | 0.0 |
+| sram | model, 5 corners of 23 ngspice runs (block run, offset with mismatch off and 20 samples, transistor read) and an Icarus read | 115 | 14.8 | 0.8 | 7.8 | 12.8 |
+| sram | bist_flow (bist and bist_reset under a second) | | 2.1 | | | 1.9 |
+| sram | fault `half_decoder` (decoder bench) | 5 | 0.5 | 1.6 | 6.0 | 0.3 |
+| sram | fault `narrow_wordline_pullup` (decoder bench) | 5 | 0.5 | 1.5 | 5.6 | 0.3 |
+| sram | fault `long_sense_enable_driver` (model at ss) | 23 | 3.4 | 0.9 | 8.8 | 2.4 |
+| column | read | 5 | 10.1 | 20.4 | 136 | 7.8 |
+| column | drc, lvs, pex and the layout fault | | 0.1 | | | 0.1 |
+| wl_driver | wordline bench, 16 extracted columns; drc, lvs, pex of the driver and the column | 5 | 2.1 | 17.5 | 48 | |
+| predecoder | predecoder bench; drc, lvs, pex | 5 | 0.5 | 1.5 | 9.7 | |
+| clock_gen | clock bench, 16 extracted columns; drc, lvs, pex of the generator and the column | 5 | 3.3 | 21.1 | 76 | |
+| sense_timer | sense-enable bench, 16 extracted columns; drc, lvs, pex of the timer and the column | 5 | 2.4 | 18.2 | 54 | |
+| out_latch | output-latch bench; drc, lvs, pex | 5 | 0.1 | 0.6 | 1.0 | |
+| all | `signoff`, make, xschem, Magic outside the checks, Python and the test scripts | | 1.7 | | | 0.4 |
+| all | sampled | | 132.1 | | | 80.7 |
 
-| Configuration | Bench or check | Runs | CPU minutes, 7005628 | Set-up a run (s) | Elapsed a run (s) | Summed minutes, b56a4ed | CPU minutes, 403a3c6, shared |
-|---|---|---|---|---|---|---|---|
-| sram | pattern, 5 corners at 100 MHz and tt at 200 MHz | 6 | 33.8 | 19.0 | 385 | 68.8 | 78.3 (5 runs) |
-| sram | read | 5 | 7.4 | 21.8 | 128 | 14.4 | 9.4 |
-| sram | decoder | 5 | 0.3 | 1.0 | 3.4 |  |  |
-| sram | sense_offset | 150 | 3.3 | 0.1 | 1.5 | 7.0 |  |
-| sram | snm | 150 | 1.1 | 0.2 | 0.6 | 1.7 |  |
-| sram | write_trip | 150 (148 sampled) | 0.3 | 0.2 | 0.3 | 1.0 | |
-| sram | power | 1 | 3.2 | 10.7 | 194 | 3.8 |  |
-| sram | standby | 1 | 2.6 | 12.0 | 156 | 2.6 |  |
-| sram | standby_high | 1 | 2.5 | 11.9 | 152 | 2.3 |  |
-| sram | cell_leakage | 1 | 0.0 | 0.2 | 0.2 | 0.0 |  |
-| sram | model, 5 corners of 23 ngspice runs (block run, offset with mismatch off and 20 samples, transistor read) and an Icarus read | 115 | 12.8 | 0.8 | 6.8 | 15.5 |  |
-| sram | bist_flow (bist and bist_reset under a second) | 1 | 1.9 | | | 1.9 | |
-| sram | fault `half_decoder` (decoder bench, read on b56a4ed) | 5 | 0.3 | 1.0 | 3.2 | 14.5 |  |
-| sram | fault `narrow_wordline_pullup` (decoder bench, read on b56a4ed) | 5 | 0.3 | 1.0 | 3.2 | 14.4 |  |
-| sram | fault `long_sense_enable_driver` (model at ss) | 23 | 2.4 | 0.7 | 6.5 | 2.9 |  |
-| column | read | 5 | 7.8 | 25.5 | 168 | 25.5 | 9.6 |
-| column | drc, lvs, pex and the layout fault | | 0.1 | | | 0.3 | 0.1 |
-| both | `signoff`, make, xschem, Magic and the test scripts | | 0.4 | | | | |
-| all | sampled | | 80.7 | | | | |
-
-The spec check of `signoff/sram.toml` took 41 minutes and its faults 3, against 63 and 11 on b56a4ed. The pattern's six runs are still over two fifths of the CPU time, and the whole-macro reads of the read bench, the column and the model (about 104 s each at tt) nearly a third.
+The pattern's six runs are nearly half the CPU time, and the whole-macro reads of the read bench, the column and the model a sixth.
 
 ### Cheaper runs
 
@@ -238,7 +246,7 @@ The read bench caps its step at 100 ps and sets ngspice's truncation-error toler
 
 Side by side at tt the 25 ps cap took 157 s and the chosen control 114 s. The read plot of the datasheet, made with the chosen control, holds 104 time points in the 3.5 ns around the read of word 10, against 52 with the old cap and 356 with the reference, and Q rises to 1.804 V where the old cap showed it ringing to 1.963 V.
 
-Until commit 7005628 the pattern bench capped its step at 0.5 ns and set `trtol` to 2, for the gap from precharge off to the first wordline, which was then its only figure that is not a count. That gap is now timed on the read bench (under Cheaper runs above). The comparison below was made at ff at 200 MHz on the circuits of commit bbc8266, with KLU, and every run gave 0 errors and no overlaps.
+Until commit 7005628 the pattern bench capped its step at 0.5 ns and set `trtol` to 2, for the gap from precharge off to the first wordline, which was then its only figure that is not a count. That gap is now timed on the read bench (under Cheaper runs above). From commit 7005628 until the periphery was drawn the pattern ran at the default `trtol`, and since then at 2 again, because the default let a sense latch decide within one step (design failure note Pattern errors at ss on the drawn periphery). The comparison below was made at ff at 200 MHz on the circuits of commit bbc8266, with KLU, and every run gave 0 errors and no overlaps.
 
 | Step control | Gap (ns) | Time (s) |
 |---|---|---|
