@@ -8,25 +8,8 @@ set height 21.4
 
 begin clock_gen
 
-# single-finger devices side by side, each sharing its source or drain with the next
-proc row {type w l x y count} {
-    set pitch [expr {$l + 0.29}]
-    for {set i 0} {$i < $count} {incr i} {
-        fet $type $w $l [expr {$x + $i * $pitch}] $y
-    }
-}
-
-proc strip {x y1 y2} {
-    rect metal1 [expr {$x - 0.115}] [expr {min($y1, $y2)}] [expr {$x + 0.115}] [expr {max($y1, $y2)}]
-}
-
 proc bar {x1 x2 y} {
     rect metal1 [expr {min($x1, $x2) - 0.115}] [expr {$y - 0.115}] [expr {max($x1, $x2) + 0.115}] [expr {$y + 0.115}]
-}
-
-proc gateline {x y1 y2 {l 0.15}} {
-    set half [expr {$l / 2.0}]
-    rect poly [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
 }
 
 proc polybar {x1 x2 y} {

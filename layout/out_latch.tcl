@@ -7,30 +7,8 @@ set height 5.63
 
 begin out_latch
 
-proc row {type w l x y count} {
-    set step [expr {$l + 0.29}]
-    for {set i 0} {$i < $count} {incr i} {
-        fet $type $w $l [expr {$x + $i * $step}] $y
-    }
-}
-
-proc strip {x y1 y2} {
-    rect metal1 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] $y2
-}
-
 proc track {x1 x2 y} {
     rect metal1 $x1 [expr {$y - 0.115}] $x2 [expr {$y + 0.115}]
-}
-
-proc gateline {x1 x2 y1 y2} {
-    rect poly $x1 $y1 $x2 $y2
-}
-
-# poly contact on local interconnect, narrow enough for gates 0.44 apart
-proc gatecon {x y} {
-    rect poly [expr {$x - 0.135}] [expr {$y - 0.165}] [expr {$x + 0.135}] [expr {$y + 0.165}]
-    square pc $x $y 0.17
-    rect li [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
 }
 
 proc lidrop {x y} {
@@ -72,17 +50,17 @@ row nfet 1 0.15 5.85 $n_y 2
 
 # gates between the rows
 foreach x {0.91 1.35} {
-    gateline [expr {$x - 0.075}] [expr {$x + 0.075}] $p_top $n_bottom
-    gateline [expr {[mirror $x] - 0.075}] [expr {[mirror $x] + 0.075}] $p_top $n_bottom
+    gateline $x $p_top $n_bottom
+    gateline [mirror $x] $p_top $n_bottom
 }
 # The n and p gates of a net are up to 75 nm apart, and the poly that joins
 # them stops where the gate stubs end, clear of the diffusion.
 foreach {x1 x2} {2.275 2.475 2.765 2.965 3.205 3.455 4.235 4.435 4.725 4.925} {
-    gateline $x1 $x2 [expr {$p_top + 0.13}] [expr {$n_bottom - 0.13}]
+    rect poly $x1 [expr {$p_top + 0.13}] $x2 [expr {$n_bottom - 0.13}]
 }
-gateline 3.745 3.945 $p_top [expr {$p_top + 0.25}]
+rect poly 3.745 $p_top 3.945 [expr {$p_top + 0.25}]
 # the q buffer's second finger and the latch gate join its first finger on poly
-gateline 3.255 4.435 [expr {$p_top + 0.1}] [expr {$p_top + 0.25}]
+rect poly 3.255 [expr {$p_top + 0.1}] 4.435 [expr {$p_top + 0.25}]
 
 # sae, outb and out
 # The sae contacts sit 50 nm outward on their gates, clear of the outb and out contacts.

@@ -126,6 +126,42 @@ proc tap {kind x y} {
     liup $x $y
 }
 
+# single-finger devices side by side, each sharing its source or drain with the next
+proc row {type w l x y count} {
+    set pitch [expr {$l + 0.29}]
+    for {set i 0} {$i < $count} {incr i} {
+        fet $type $w $l [expr {$x + $i * $pitch}] $y
+    }
+}
+
+# a vertical metal1 strip centred on x
+proc strip {x y1 y2} {
+    rect metal1 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] $y2
+}
+
+# a vertical gate line of length l centred on x
+proc gateline {x y1 y2 {l 0.15}} {
+    set half [expr {$l / 2.0}]
+    rect poly [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+# poly contact on local interconnect, narrow enough for gates 0.44 apart. A
+# contact between two gates of one net spans both (span 0.59), to leave no poly
+# notch beside it.
+proc gatecon {x y {span 0.27}} {
+    set half [expr {$span / 2.0}]
+    rect poly [expr {$x - $half}] [expr {$y - 0.165}] [expr {$x + $half}] [expr {$y + 0.165}]
+    square pc $x $y 0.17
+    rect li [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
+}
+
+# metal1 to metal2
+proc via12 {x y} {
+    square via1 $x $y 0.26
+    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+}
+
 # a horizontal strip from x1 to x2, centred on y
 proc hstrip {layer x1 x2 y width} {
     set half [expr {$width / 2.0}]

@@ -32,12 +32,6 @@ proc row_contact {x y} {
     rect metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
 }
 
-proc via12 {x y} {
-    square via1 $x $y 0.26
-    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-}
-
 proc track {name x1 x2} {
     global row
     rect metal2 $x1 [expr {$row($name) - 0.07}] $x2 [expr {$row($name) + 0.07}]

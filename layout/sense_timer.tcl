@@ -6,35 +6,8 @@ set width 9.2
 
 begin sense_timer
 
-# single-finger devices side by side, each sharing its source or drain with the next
-proc row {type w l x y count} {
-    set pitch [expr {$l + 0.29}]
-    for {set i 0} {$i < $count} {incr i} {
-        fet $type $w $l [expr {$x + $i * $pitch}] $y
-    }
-}
-
-proc strip {x y1 y2} {
-    rect metal1 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] $y2
-}
-
 proc listrip {x y1 y2} {
     rect li [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
-}
-
-proc gateline {x y1 y2 {l 0.15}} {
-    set half [expr {$l / 2.0}]
-    rect poly [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
-}
-
-# poly contact on local interconnect, narrow enough for gates 0.44 apart
-# A contact between two gates of one net spans both (span 0.59), to leave no
-# poly notch beside it.
-proc gatecon {x y {span 0.27}} {
-    set half [expr {$span / 2.0}]
-    rect poly [expr {$x - $half}] [expr {$y - 0.165}] [expr {$x + $half}] [expr {$y + 0.165}]
-    square pc $x $y 0.17
-    rect li [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
 }
 
 proc gatevia {x y {span 0.27}} {

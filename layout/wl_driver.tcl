@@ -16,12 +16,6 @@ proc gate_contact {x y {li_x 0.085} {li_y 0.165}} {
     square metal1 $x $y 0.29
 }
 
-proc via12 {x y} {
-    square via1 $x $y 0.26
-    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-}
-
 proc vline {layer x y1 y2 width} {
     set half [expr {$width / 2.0}]
     rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
