@@ -76,7 +76,7 @@ The input latches close when LATCH falls, one NMOS after the clock buffers, and 
 
 These figures come from ``make hold-sweep`` on the circuits of commit 1946c40, run before they were committed. A failing hold raises the wordline of the next address in the cycle before it, so every read of that bench fails (32 wrong bits and 4 wrong wordlines).
 
-The standby row of the specification is measured with CLK stopped low, which is the state this macro is meant to be left in: the bitlines are precharged and no wordline is up. CLK may also be stopped high after an access. The wordline and sense enable of the last access then stay up, and the macro draws 0.207 uA at ff and 105 C against 0.133 uA with CLK low (bench ``standby_high``, row ``standby_clock_high``, in the CI run of 2026-12-26 on commit df5a4d4). Q holds its word with CLK at either level.
+The standby row of the specification is measured with CLK stopped low, which is the state this macro is meant to be left in: the bitlines are precharged and no wordline is up. CLK may also be stopped high after an access. The wordline and sense enable of the last access then stay up, and the macro draws 0.207 uA at ff and 105 C against 0.133 uA with CLK low (bench ``standby_high``, row ``standby_clock_high``, in the CI run of 2026-12-26 on commit 82ceaa3). Q holds its word with CLK at either level.
 
 Clock
 -----
@@ -159,7 +159,7 @@ The real-number model ``model/sram16x16.sv`` has the macro's pins and computes a
 
 A read whose split does not exceed the offset budget returns an unknown word, and a split beyond half the supply resolves with no delay. The budget is the error budget's: six sigma of the sense amplifier's offset and 30 mV of kickback, leakage and precharge imbalance. The parameters of one corner are read from a text file named by the plusarg ``+sram_parameters``. The ``model`` bench makes them at each corner from one block run, in which the clock generator drives its real load, the wordline driver drives 16 cells and the drawn column, and the sense timer drives 16 sense amplifiers and output latches with four inverter loads on each Q, and from the offset deck, run with mismatch off and on 20 mismatch samples of fixed seeds (101 to 120) that the sense-offset row does not use. The output delay ``t_out`` is the block run's SAE-to-Q delay less the regeneration for its split against the offset of the run with mismatch off, because the block run's latch has that offset, so the model's read is the circuit's nominal read plus the extra regeneration that the budget costs. The wiring of the 15 columns that the block run does not hold is summed from the drawn column's extraction. The bench then runs the model's read in Icarus and the same read on the transistors.
 
-The table gives the model bench's figures at each corner in the CI run of 2026-12-26 on commit df5a4d4. The error is that of the model's access against the transistors' access, and the transistors' figures are those of the model bench's copy of the read, which runs, as the read bench now does, without device bypass.
+The table gives the model bench's figures at each corner in the CI run of 2026-12-26 on commit 82ceaa3. The error is that of the model's access against the transistors' access, and the transistors' figures are those of the model bench's copy of the read, which runs, as the read bench now does, without device bypass.
 
 .. list-table::
    :header-rows: 1
@@ -226,19 +226,19 @@ Sense offset
 
 .. image:: datasheet_offset.png
 
-The offset sigma of 30 fixed-seed mismatch samples is 5.42 mV (ss) to 5.86 mV (fs) at the five corners (the CI run of 2026-12-26 on commit df5a4d4), against the 15 mV limit and the 10 mV design target of the error budget. The target allows for a sigma from 30 samples being up to 1.21 times low at 90% confidence, and the greatest figure times 1.21 is 7.09 mV, under 10 mV. The histogram is from ``make datasheet-plots`` on the sources of commit 715f524, whose sense amplifier schematic is unchanged since, and its sigmas are within 0.02 mV of these. The bisection has taken 10 steps of a 10 ps transient since commit 7005628, against 14 steps of 2 ps before, which moved the sigmas by at most 0.013 mV.
+The offset sigma of 30 fixed-seed mismatch samples is 5.42 mV (ss) to 5.86 mV (fs) at the five corners (the CI run of 2026-12-26 on commit 82ceaa3), against the 15 mV limit and the 10 mV design target of the error budget. The target allows for a sigma from 30 samples being up to 1.21 times low at 90% confidence, and the greatest figure times 1.21 is 7.09 mV, under 10 mV. The histogram is from ``make datasheet-plots`` on the sources of commit 715f524, whose sense amplifier schematic is unchanged since, and its sigmas are within 0.02 mV of these. The bisection has taken 10 steps of a 10 ps transient since commit 7005628, against 14 steps of 2 ps before, which moved the sigmas by at most 0.013 mV.
 
 Read stability and write margin
 -------------------------------
 
 .. image:: datasheet_butterfly.png
 
-The butterfly curve is that of the nominal cell at tt, whose read noise margin is 326 mV (``make datasheet-plots`` on the sources of commit 715f524). Under mismatch the rows take the mean less three sigma of 30 samples, whose least figure is 146 mV at sf against 80 mV. The write trip, mean less three sigma, is at least 544 mV (ss) against 250 mV (the CI run of 2026-12-26 on commit df5a4d4).
+The butterfly curve is that of the nominal cell at tt, whose read noise margin is 326 mV (``make datasheet-plots`` on the sources of commit 715f524). Under mismatch the rows take the mean less three sigma of 30 samples, whose least figure is 146 mV at sf against 80 mV. The write trip, mean less three sigma, is at least 544 mV (ss) against 250 mV (the CI run of 2026-12-26 on commit 82ceaa3).
 
 Weakest cell
 ------------
 
-The error budget adds the random terms at six sigma in root sum of squares, 6 x sqrt(10^2 + 14^2) = 103 mV for a 10 mV offset sigma and a cell-current sigma of 7% of a 200 mV split, and adds 30 mV of systematic terms linearly, so a nominal split of 133 mV closes it. A read of 30 mismatch samples at sf on the drawn periphery and column, every device of the macro with its own draw (``make weakest-cell``, outside CI, run on 2026-12-26 on commit df5a4d4, recorded in the design notes under Corners, crossings and the weakest cell), gave a least split of 552 mV against 708 mV without mismatch, no read error, and a worst access of 1.808 ns. The split varied by 8.7% (62 mV) from one read to the next, more than the budget's 7%, and 2.9% of it is common to all columns of a sample. Six sigma of the measured 62 mV with the 60 mV six-sigma offset term in root sum of squares, and the 30 mV of systematic terms, ask 6 x sqrt(10^2 + 62^2) + 30 = 407 mV of the nominal 708 mV at sf (the CI run of 2026-12-26 on commit df5a4d4). The same sum at ss, where the spread was not sampled, with 8.7% of its 754 mV split, asks 434 mV. The run before the periphery was drawn, on earlier circuits and with the read bench's old step, gave a least split of 347 mV against 513 mV and a spread of 10.9%; the split is larger now because the drawn sense timer fires SAE later against the wordline.
+The error budget adds the random terms at six sigma in root sum of squares, 6 x sqrt(10^2 + 14^2) = 103 mV for a 10 mV offset sigma and a cell-current sigma of 7% of a 200 mV split, and adds 30 mV of systematic terms linearly, so a nominal split of 133 mV closes it. A read of 30 mismatch samples at sf on the drawn periphery and column, every device of the macro with its own draw (``make weakest-cell``, outside CI, run on 2026-12-26 on commit df5a4d4, recorded in the design notes under Corners, crossings and the weakest cell), gave a least split of 552 mV against 708 mV without mismatch, no read error, and a worst access of 1.808 ns. The split varied by 8.7% (62 mV) from one read to the next, more than the budget's 7%, and 2.9% of it is common to all columns of a sample. Six sigma of the measured 62 mV with the 60 mV six-sigma offset term in root sum of squares, and the 30 mV of systematic terms, ask 6 x sqrt(10^2 + 62^2) + 30 = 407 mV of the nominal 708 mV at sf (the CI run of 2026-12-26 on commit 82ceaa3). The same sum at ss, where the spread was not sampled, with 8.7% of its 754 mV split, asks 434 mV. The run before the periphery was drawn, on earlier circuits and with the read bench's old step, gave a least split of 347 mV against 513 mV and a spread of 10.9%; the split is larger now because the drawn sense timer fires SAE later against the wordline.
 
 Power
 -----
@@ -248,7 +248,7 @@ At 100 MHz and tt the macro draws 0.657 mW writing words that flip every bit (ro
 Standby
 -------
 
-With the clock stopped low the macro draws 0.133 uA at ff, 1.98 V and 105 C, averaged 1.9 to 2.0 us after the last access, and 1.8% more averaged 0.9 to 1.0 us after it, against the 5% of the project's row ``standby_settled`` (the CI run of 2026-12-26 on commit df5a4d4). With the clock stopped high after a read it draws 0.207 uA, settled within 1.1%, against the project's row ``standby_clock_high`` at the same 2 uA. Both are higher than on the schematic periphery (0.109 and 0.181 uA in the CI run on commit 7005628), because the clock generator and the sense timer, recentred on their drawn wiring, have wider devices (design failure note Late sense enable on the drawn periphery). Before the repairs of this release a clock held high drew 8.92 uA, because the selected wordline, SAE and the precharge's release leave PMOS at minimum length off with the full supply across them. Those devices are now ``pfet_01v8_hvt`` (design failure note Standby current with the clock stopped high). The stretch row of 2 uA is met. The bench averaged 40 to 60 ns after the last access until then, which gave 0.201 uA while the current was still falling. The first two attempts, the cell's pull-up length and longer output pull-ups in the sense amplifier, left 5.55 uA. The third put the PMOS of the clock generator and the sense timer that are off in standby on ``pfet_01v8_hvt`` at 1.5 times their width and brought the macro to 0.20 uA, at a cost of 0.034 ns of read access at ss and 0.024 mW at tt. The fifth, which is the design, widened the stages that drive those devices and took the access cost back to 0.018 ns. Of what was left on the schematic periphery, 132 nA was in the 16 columns and 33 nA of that in the 256 cells. The attempts and the share of each block are given in the design notes under Standby leakage.
+With the clock stopped low the macro draws 0.133 uA at ff, 1.98 V and 105 C, averaged 1.9 to 2.0 us after the last access, and 1.8% more averaged 0.9 to 1.0 us after it, against the 5% of the project's row ``standby_settled`` (the CI run of 2026-12-26 on commit 82ceaa3). With the clock stopped high after a read it draws 0.207 uA, settled within 1.1%, against the project's row ``standby_clock_high`` at the same 2 uA. Both are higher than on the schematic periphery (0.109 and 0.181 uA in the CI run on commit 7005628), because the clock generator and the sense timer, recentred on their drawn wiring, have wider devices (design failure note Late sense enable on the drawn periphery). Before the repairs of this release a clock held high drew 8.92 uA, because the selected wordline, SAE and the precharge's release leave PMOS at minimum length off with the full supply across them. Those devices are now ``pfet_01v8_hvt`` (design failure note Standby current with the clock stopped high). The stretch row of 2 uA is met. The bench averaged 40 to 60 ns after the last access until then, which gave 0.201 uA while the current was still falling. The first two attempts, the cell's pull-up length and longer output pull-ups in the sense amplifier, left 5.55 uA. The third put the PMOS of the clock generator and the sense timer that are off in standby on ``pfet_01v8_hvt`` at 1.5 times their width and brought the macro to 0.20 uA, at a cost of 0.034 ns of read access at ss and 0.024 mW at tt. The fifth, which is the design, widened the stages that drive those devices and took the access cost back to 0.018 ns. Of what was left on the schematic periphery, 132 nA was in the 16 columns and 33 nA of that in the 256 cells. The attempts and the share of each block are given in the design notes under Standby leakage.
 
 Planted faults
 --------------

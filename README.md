@@ -22,7 +22,7 @@ Inputs are latched while CLK is low and must be stable from 0.5 ns before the ri
 
 ## Results
 
-The figures below come from the CI run of 2026-12-26 (`.ci/run` on a clean clone of commit df5a4d4, with an empty HOME), which ran `signoff run` on the macro's configuration and on the six configurations of the drawn blocks. The datasheet (`doc/datasheet.rst`) gives every row at every corner from the same run. Corners are tt (1.80 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 105 C), sf (1.62 V, 105 C) and fs (1.98 V, -40 C).
+The figures below come from the CI run of 2026-12-26 (`.ci/run` on a clean clone of commit 82ceaa3, with an empty HOME), which ran `signoff run` on the macro's configuration and on the six configurations of the drawn blocks. The CI run on commit df5a4d4, before the layout helpers were moved into the shared file with every block's geometry unchanged, gave the same values to the last digit. The datasheet (`doc/datasheet.rst`) gives every row at every corner from the same run. Corners are tt (1.80 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 105 C), sf (1.62 V, 105 C) and fs (1.98 V, -40 C).
 
 In the whole-macro benches (read, pattern, power, standby and the model's transistor read) all 16 columns and every periphery block are the extractions of the drawn blocks, with capacitance only: the column, the wordline drivers, the predecoders, the clock generator, the sense timer and the output latches. The input latches and the bench's drivers and loads are the kit's cells on their schematics, and the wires that no drawn block carries yet (PHI2, LATCH, the predecoded lines and the latched inputs) keep estimated loads. Each run's netlist says so ("column, extracted by Magic" and the same for each block), although the sign-off table of `signoff/sram.toml` labels these rows "schematic", because the kit's cells are. The bitcell and sense-amplifier rows are judged on the schematic, as the specification asks. The decoder bench holds the clock generator, the sense timer, the address latches and the row decoder, all drawn blocks extracted, with the access devices and the extracted wordline wiring of 16 columns on every wordline. The column's configuration reads with the extracted column and the kit's cells extracted, and the periphery on its schematics. Each drawn block's own row is judged in its own configuration, on its extraction and, for the wordline driver, clock generator and sense timer, with 16 extracted columns on its lines.
 
@@ -69,7 +69,7 @@ The controller's rows are judged once: its bench and reset test run at zero dela
 
 The model resolves each read against an offset budget of the offset mean's magnitude plus six sigma plus 30 mV, from 20 fixed-seed mismatch samples of the offset deck at each corner, and prints it as `model.offset_budget_mv`: 71.0 mV at tt, 69.9 at ss, 72.6 at ff, 70.4 at sf and 73.3 at fs in the same run. The datasheet gives the samples' mean and sigma.
 
-Every row of the specification is met at every corner, the standby stretch row included, with the column and all five periphery blocks extracted. Each of the six drawn blocks' configurations ended SIGNOFF PASS with zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match (column 122 devices and 25 ports, wordline driver 8 and 6, predecoder 28 and 8, clock generator 38 and 7, sense timer 24 and 7, output latch 18 and 6) and its row at every corner. The five planted faults were caught: `narrow_wordline_pullup`, which narrows the drawn wordline driver's pull-up in its schematic and its layout script together, by `wordline_delay` (0.480 ns against 0.4 ns at ss, 0.220 to 0.384 ns at the other corners), `half_decoder` by `decoder_wordline` (both accesses with a wrong wordline at every corner), `long_sense_enable_driver`, which draws the sense timer's SAE driver ten times as long in schematic and layout, by `model_access_slow` (5.057 ns at ss), `down_elements_upwards` by `bist_bench`, and the layout fault `missing_bitline_contact` by LVS. The macro's configuration and the six blocks' configurations ended SIGNOFF PASS. The pending list names the assembled macro, which is not built yet, and the passives crossing, which the sign-off's single extraction at nominal can't run (design notes, Crossings).
+Every row of the specification is met at every corner, the standby stretch row included, with the column and all five periphery blocks extracted. Each of the six drawn blocks' configurations ended SIGNOFF PASS with zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match (column 122 devices and 25 ports, wordline driver 8 and 6, predecoder 28 and 8, clock generator 38 and 7, sense timer 24 and 7, output latch 18 and 6) and its row at every corner. The five planted faults were caught: `narrow_wordline_pullup`, which narrows the drawn wordline driver's pull-up in its schematic and its layout script together, by `wordline_delay` (0.480 ns against 0.4 ns at ss, 0.220 to 0.384 ns at the other corners), `half_decoder` by `decoder_wordline` (both accesses with a wrong wordline at every corner), `long_sense_enable_driver`, which draws the sense timer's SAE driver ten times as long in schematic and layout, by `model_access_slow` (5.057 ns at ss), `down_elements_upwards` by `bist_bench`, and the layout fault `missing_bitline_contact` by LVS. The macro's configuration and the six blocks' configurations ended SIGNOFF PASS. The pending list names the assembled macro, which is not built yet, the passives crossing, which the sign-off's single extraction at nominal can't run (design notes, Crossings), and the two-core CPU time of CI, which the second CI run of this release missed (under Run time).
 
 This release draws the periphery. Against the CI run on commit 7005628, on the schematic periphery with estimated wires, the read access is 3.0% to 7.3% longer (1.354 to 1.417 ns at tt, 2.028 to 2.176 ns at ss), the write power 2.9% higher (0.639 to 0.657 mW), the clock-low standby 0.109 to 0.133 uA and the clock-high standby 0.181 to 0.207 uA at ff, because the drawn wiring is heavier than the estimates were and the clock generator and sense timer were recentred on it. The split at sense enable grew (484 to 690 mV at tt, 414 to 755 mV at ss), because the drawn sense timer fires SAE later against the wordline, and the release of the write drivers before precharge doubled (0.198 to 0.422 ns at tt). Every row holds with a wide margin. The design failure notes record what the drawn periphery met on the way: wells and shorts in the first layouts, the predecoder's extracted delay, the fault geometry, the extracted timing that moved SAE and PHI2, and the pattern's wrong reads at ss, which were the simulator's step and not the circuit (Pattern errors at ss on the drawn periphery). The datasheet's rated cycle of 4.5 ns with CLK high at least 1.25 ns and low at least 2.25 ns, the read power of 0.743 mW and the hold margins of 0.073 ns at ss and 0.135 ns at ff come from sweeps on the schematic periphery before this release (datasheet, Clock, Power and Pin rules) and have not been repeated on the drawn blocks.
 
@@ -128,36 +128,36 @@ Run the model's read against the transistors at one corner, or the controller's 
 
 ## Run time
 
-The CI run of 2026-12-26 on commit df5a4d4 was held to two cores of an 8-core machine (`taskset -c 0,1`), as on the smallest machine that CI may run on, with the CPU sampler below on a third core and, for its first 16 minutes, one ngspice run of the pattern on a fourth; the rest of the machine was idle. The whole of `.ci/run` took 71.9 minutes of wall time and 134.5 CPU-minutes (user and system time of all its processes, from `/usr/bin/time -v`), under the 100-minute and 160-CPU-minute bounds that the project keeps, and more than twice the aim of 30 minutes, which was not measured on 8 cores in this release. The macro's configuration ran its spec check in 68 minutes and its faults in 4, while the six configurations of the drawn blocks ran one after another beside it and were done after 29 minutes. The CI run on commit 7005628, before the periphery was drawn, took 43.8 minutes and 83.5 CPU-minutes on the same two cores. Of the 51 CPU-minutes more, 30 are the pattern's, which runs at a tighter step control again (design failure note Pattern errors at ss on the drawn periphery), 8 the blocks' own configurations, and the rest the whole-macro runs, which now simulate every periphery block's extraction and run without device bypass.
+Both CI runs of this release were held to two cores of an 8-core machine (`taskset -c 0,1`), as on the smallest machine that CI may run on, with the CPU sampler below on a third core. The run on commit df5a4d4 took 71.9 minutes of wall time and 134.5 CPU-minutes (user and system time of all its processes, from `/usr/bin/time -v`), with one ngspice run of the pattern on a fourth core for its first 16 minutes. The run on commit 82ceaa3, whose benches, netlists and extracted geometry are the same and whose values are identical, took 84.8 minutes and 160.8 CPU-minutes, with a fresh-clone run of the README's main command on five other cores for its first 21 minutes. The whole-macro benches took 13 to 34% more CPU time in the second run (the pattern 17%), those that ran long after the other work had ended as well, while the short block benches took about the same, so the machine itself ran slower for most of the run. The first run is under the 100-minute and 160-CPU-minute bounds that the project keeps, the second is 0.8 CPU-minutes over the second bound, and that bound is on the pending list until a run with margin to spare is made. The 30-minute aim on 8 cores was not measured in this release. The macro's configuration ran its spec check in 68 minutes and its faults in 4 in the first run, while the six configurations of the drawn blocks ran one after another beside it and were done after 29 minutes. The CI run on commit 7005628, before the periphery was drawn, took 43.8 minutes and 83.5 CPU-minutes on the same two cores. Of the 51 CPU-minutes more in the first run, 30 are the pattern's, which runs at a tighter step control again (design failure note Pattern errors at ss on the drawn periphery), 8 the blocks' own configurations, and the rest the whole-macro runs, which now simulate every periphery block's extraction and run without device bypass. The pattern's six runs are the lever: device bypass at the present step control, which was not compared, or a cheaper step control that still resolves each sense latch's decision.
 
-The CPU time of every process under the clone was read from the process table four times a second during the run (`tclsh scripts/cpu_sample.tcl ROOT PID FILE`) and summed by bench and fault (`tclsh scripts/cpu_table.tcl FILE ROOT`). The sampler saw 132.1 of the 134.5 CPU-minutes. It misses processes that live less than a quarter second and the last quarter second of each. Every deck ends with `rusage all`, and the set-up (netlist loading, subcircuit and parameter expansion, parsing) and elapsed time a run in the table are ngspice's own. ngspice times both on the wall clock, not in CPU time: a run that shared one core with a busy loop reported 33.5 s of analysis against 18.6 s of user and system time. A whole-macro run sets up in 7 to 9 s when it has a core to itself, and the read bench's runs averaged 34.5 s while they shared the two cores with others. Groups under 0.05 CPU-minutes are left out.
+The CPU time of every process under the clone was read from the process table four times a second during the run (`tclsh scripts/cpu_sample.tcl ROOT PID FILE`) and summed by bench and fault (`tclsh scripts/cpu_table.tcl FILE ROOT`). The sampler saw 132.1 of the 134.5 CPU-minutes of the first run and 158.5 of the 160.8 of the second. It misses processes that live less than a quarter second and the last quarter second of each. Every deck ends with `rusage all`, and the set-up (netlist loading, subcircuit and parameter expansion, parsing) and elapsed time a run in the table are ngspice's own. ngspice times both on the wall clock, not in CPU time: a run that shared one core with a busy loop reported 33.5 s of analysis against 18.6 s of user and system time. A whole-macro run sets up in 7 to 9 s when it has a core to itself, and the read bench's runs averaged 34.5 s while they shared the two cores with others. Groups under 0.05 CPU-minutes are left out.
 
-| Configuration | Bench or check | Runs | CPU minutes, df5a4d4 | Set-up a run (s) | Elapsed a run (s) | CPU minutes, 7005628 |
-|---|---|---|---|---|---|---|
-| sram | pattern, 5 corners at 100 MHz and tt at 200 MHz | 6 | 64.0 | 23.1 | 753 | 33.8 |
-| sram | read | 5 | 9.9 | 34.5 | 210 | 7.4 |
-| sram | decoder | 5 | 0.4 | 1.5 | 5.1 | 0.3 |
-| sram | sense_offset | 150 | 3.5 | 0.1 | 1.5 | 3.3 |
-| sram | snm | 150 | 1.4 | 0.3 | 0.7 | 1.1 |
-| sram | write_trip | 150 | 0.6 | 0.3 | 0.4 | 0.3 |
-| sram | power | 1 | 4.4 | 14.1 | 267 | 3.2 |
-| sram | standby | 1 | 3.0 | 12.1 | 179 | 2.6 |
-| sram | standby_high | 1 | 3.2 | 12.2 | 191 | 2.5 |
-| sram | cell_leakage | 1 | 0.0 | 0.2 | 0.2 | 0.0 |
-| sram | model, 5 corners of 23 ngspice runs (block run, offset with mismatch off and 20 samples, transistor read) and an Icarus read | 115 | 14.8 | 0.8 | 7.8 | 12.8 |
-| sram | bist_flow (bist and bist_reset under a second) | | 2.1 | | | 1.9 |
-| sram | fault `half_decoder` (decoder bench) | 5 | 0.5 | 1.6 | 6.0 | 0.3 |
-| sram | fault `narrow_wordline_pullup` (decoder bench) | 5 | 0.5 | 1.5 | 5.6 | 0.3 |
-| sram | fault `long_sense_enable_driver` (model at ss) | 23 | 3.4 | 0.9 | 8.8 | 2.4 |
-| column | read | 5 | 10.1 | 20.4 | 136 | 7.8 |
-| column | drc, lvs, pex and the layout fault | | 0.1 | | | 0.1 |
-| wl_driver | wordline bench, 16 extracted columns; drc, lvs, pex of the driver and the column | 5 | 2.1 | 17.5 | 48 | |
-| predecoder | predecoder bench; drc, lvs, pex | 5 | 0.5 | 1.5 | 9.7 | |
-| clock_gen | clock bench, 16 extracted columns; drc, lvs, pex of the generator and the column | 5 | 3.3 | 21.1 | 76 | |
-| sense_timer | sense-enable bench, 16 extracted columns; drc, lvs, pex of the timer and the column | 5 | 2.4 | 18.2 | 54 | |
-| out_latch | output-latch bench; drc, lvs, pex | 5 | 0.1 | 0.6 | 1.0 | |
-| all | `signoff`, make, xschem, Magic outside the checks, Python and the test scripts | | 1.7 | | | 0.4 |
-| all | sampled | | 132.1 | | | 80.7 |
+| Configuration | Bench or check | Runs | CPU minutes, df5a4d4 | Set-up a run (s) | Elapsed a run (s) | CPU minutes, 82ceaa3 | CPU minutes, 7005628 |
+|---|---|---|---|---|---|---|---|
+| sram | pattern, 5 corners at 100 MHz and tt at 200 MHz | 6 | 64.0 | 23.1 | 753 | 74.9 | 33.8 |
+| sram | read | 5 | 9.9 | 34.5 | 210 | 13.3 | 7.4 |
+| sram | decoder | 5 | 0.4 | 1.5 | 5.1 | 0.7 | 0.3 |
+| sram | sense_offset | 150 | 3.5 | 0.1 | 1.5 | 4.5 | 3.3 |
+| sram | snm | 150 | 1.4 | 0.3 | 0.7 | 1.7 | 1.1 |
+| sram | write_trip | 150 | 0.6 | 0.3 | 0.4 | 0.7 | 0.3 |
+| sram | power | 1 | 4.4 | 14.1 | 267 | 5.5 | 3.2 |
+| sram | standby | 1 | 3.0 | 12.1 | 179 | 3.4 | 2.6 |
+| sram | standby_high | 1 | 3.2 | 12.2 | 191 | 3.9 | 2.5 |
+| sram | cell_leakage | 1 | 0.0 | 0.2 | 0.2 | 0.0 | 0.0 |
+| sram | model, 5 corners of 23 ngspice runs (block run, offset with mismatch off and 20 samples, transistor read) and an Icarus read | 115 | 14.8 | 0.8 | 7.8 | 17.7 | 12.8 |
+| sram | bist_flow (bist and bist_reset under a second) | | 2.1 | | | 2.2 | 1.9 |
+| sram | fault `half_decoder` (decoder bench) | 5 | 0.5 | 1.6 | 6.0 | 0.8 | 0.3 |
+| sram | fault `narrow_wordline_pullup` (decoder bench) | 5 | 0.5 | 1.5 | 5.6 | 0.6 | 0.3 |
+| sram | fault `long_sense_enable_driver` (model at ss) | 23 | 3.4 | 0.9 | 8.8 | 3.9 | 2.4 |
+| column | read | 5 | 10.1 | 20.4 | 136 | 12.8 | 7.8 |
+| column | drc, lvs, pex and the layout fault | | 0.1 | | | 0.2 | 0.1 |
+| wl_driver | wordline bench, 16 extracted columns; drc, lvs, pex of the driver and the column | 5 | 2.1 | 17.5 | 48 | 2.2 | |
+| predecoder | predecoder bench; drc, lvs, pex | 5 | 0.5 | 1.5 | 9.7 | 0.5 | |
+| clock_gen | clock bench, 16 extracted columns; drc, lvs, pex of the generator and the column | 5 | 3.3 | 21.1 | 76 | 3.8 | |
+| sense_timer | sense-enable bench, 16 extracted columns; drc, lvs, pex of the timer and the column | 5 | 2.4 | 18.2 | 54 | 2.8 | |
+| out_latch | output-latch bench; drc, lvs, pex | 5 | 0.1 | 0.6 | 1.0 | 0.1 | |
+| all | `signoff`, make, xschem, Magic outside the checks, Python and the test scripts | | 1.7 | | | 2.1 | 0.4 |
+| all | sampled | | 132.1 | | | 158.5 | 80.7 |
 
 The pattern's six runs are nearly half the CPU time, and the whole-macro reads of the read bench, the column and the model a sixth.
 
