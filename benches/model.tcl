@@ -77,6 +77,8 @@ proc simulate {name source names {parameters {}} {header ""}} {
         set header $env(SIGNOFF_HEADER)
     }
     set body [expand $source]
+    # The sign-off netlist comes before the kit's cells, so that its extracted
+    # input latch is simulated and ngspice ignores the kit's netlist of it.
     set lines [list [lindex $body 0] \
         ".include $header" ".include $env(SIGNOFF_NETLIST)" ".include $stdcells"]
     foreach {parameter value} $parameters {

@@ -10,7 +10,7 @@ average power alternately writing all zeros and all ones at 100 MHz
 .param driver_delay=0.13n
 
 * every word is written with zeros and word 0 read before the window opens,
-* then words 0-7 are written with ones and with zeros again
+* then every word is written with ones and with zeros again, in address order
 .include power_stimulus.sp
 vclk clk_source 0 pulse(0 {vdd} {first_rise-edge/2} {edge} {edge} {period/2-edge} {period})
 
@@ -21,12 +21,12 @@ vclk clk_source 0 pulse(0 {vdd} {first_rise-edge/2} {edge} {edge} {period/2-edge
 .control
 set num_threads=1
 save v(clk) i(vdd)
-let stop = first_rise + 33*period + 0.5n
+let stop = first_rise + 49*period + 0.5n
 tran 0.2n $&stop 0 0.5n
 
-* the window holds the sixteen flipping writes and nothing else
+* the window holds the 32 flipping writes and nothing else
 let from = first_rise + 17*period
-let to = first_rise + 33*period
+let to = first_rise + 49*period
 meas tran current avg i(vdd) from=$&from to=$&to
 let average_mw = -current*supply*1e3
 print average_mw

@@ -37,14 +37,14 @@ proc checkerboard {word} {
 
 # Pattern: cycles 0-15 write the checkerboard, 16-31 read it back, 32-47 write
 # the inverse and 48-63 read it back.
-# Power: cycles 0-15 write zeros and 16 reads word 0, then 17-24 write ones to
-# words 0-7 and 25-32 write zeros to them again, so every write flips 16 cells.
+# Power: cycles 0-15 write zeros and 16 reads word 0, then 17-32 write ones to
+# words 0-15 and 33-48 write zeros to them again, so every write flips 16 cells.
 # Read power: cycles 0 and 1 write the checkerboard to words 0 and 1, 2 reads
 # word 1 and 3-18 read words 0 and 1 in turn, so every read flips all of Q.
 # Standby: cycles 0-15 write the checkerboard and 16 reads word 0.
 switch $program {
     pattern {set cycles 64}
-    power {set cycles 33}
+    power {set cycles 49}
     read_power {set cycles 19}
     standby {set cycles 17}
 }
@@ -67,10 +67,10 @@ proc inputs {k} {
                 return [word_inputs 1 $k 0]
             } elseif {$k == 16} {
                 return [word_inputs 0 0 0]
-            } elseif {$k < 25} {
+            } elseif {$k < 33} {
                 return [word_inputs 1 [expr {$k - 17}] $ones]
             }
-            return [word_inputs 1 [expr {$k - 25}] 0]
+            return [word_inputs 1 [expr {$k - 33}] 0]
         }
         read_power {
             if {$k < 2} {
@@ -91,9 +91,11 @@ proc inputs {k} {
 
 # In cycles whose number is a multiple of three the inputs arrive at the setup
 # time before CLK rises, in the others they leave at the hold time after the
-# previous rise. Every address bit, WE and D then meets both edges.
+# previous rise. Every address bit, WE and D then meets both edges. The power
+# bench's inputs all change at the hold time, as flip-flops on CLK launch them.
 proc edge_time {k} {
-    if {$k % 3 == 0} {
+    global program
+    if {$program ne "power" && $k % 3 == 0} {
         return "first_rise+$k*period-setup"
     }
     return "first_rise+[expr {$k - 1}]*period+hold"
