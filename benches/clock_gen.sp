@@ -13,7 +13,7 @@ vdd vdd 0 pwl(0 0 1n {vdd})
 * clock from a 50 ohm source
 vclk clk_source 0 pulse(0 {vdd} {first_rise-edge/2} {edge} {edge} {period/2-edge} {period})
 rclk clk_source clk 50
-xclock clk phi1 phi2 pchb latch vdd 0 clock_gen
+xclock clk phi1 phi2 phi2_early pchb latch vdd 0 clock_gen
 
 * pchb: precharge devices of 16 columns, wordlines and write controls low
 xcol0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pchb 0 0 0 0 out0 outb0 vdd 0 column
@@ -50,7 +50,7 @@ xdriver12 0 0 phi2 wl12 vdd 0 wl_driver
 xdriver13 0 0 phi2 wl13 vdd 0 wl_driver
 xdriver14 0 0 phi2 wl14 vdd 0 wl_driver
 xdriver15 0 0 phi2 wl15 vdd 0 wl_driver
-xtimer phi2 0 sae iso wen vdd 0 sense_timer
+xtimer phi2 phi2_early 0 sae iso wen vdd 0 sense_timer
 
 * latch: GATE pins of the WE, address and data latches
 xlatch_we 0 latch 0 0 vdd vdd q_we sky130_fd_sc_hd__dlxtp_1

@@ -15,8 +15,8 @@ vbench vdd_bench 0 pwl(0 0 1n {vdd})
 * clock and phases
 vclk clk_source 0 pulse(0 {vdd} {first_rise-edge/2} {edge} {edge} {period/2-edge} {period})
 rclk clk_source clk 50
-xclock clk phi1 phi2 pchb latch vdd 0 clock_gen
-xtimer phi2 0 sae iso wen vdd 0 sense_timer
+xclock clk phi1 phi2 phi2_early pchb latch vdd 0 clock_gen
+xtimer phi2 phi2_early 0 sae iso wen vdd 0 sense_timer
 
 * address, latched as in the macro
 * accesses: word 5, then word 10, with the address moving at the falling clock edge

@@ -158,6 +158,18 @@ foreach cycle 0 1 2 3 4
 end
 let precharge_to_wordline_ns = gap*1e9
 
+* in a write, the write drivers wait until precharge is off
+let lead = 10
+foreach cycle 0 1
+  let start = first_rise + $cycle*period - 0.3n
+  meas tran precharge_off when v(xdut.pchb)=$&pchb_off rise=1 td=$&start
+  meas tran write_on when v(xdut.wen)=0.45 rise=1 td=$&start
+  if write_on - precharge_off lt lead
+    let lead = write_on - precharge_off
+  end
+end
+let precharge_to_write_ns = lead*1e9
+
 * after a write, precharge waits until the write drivers have let go
 let release = 10
 foreach cycle 0 1
@@ -171,7 +183,7 @@ end
 let write_to_precharge_ns = release*1e9
 
 print access_ns split_mv errors wordline_errors
-print precharge_to_wordline_ns write_to_precharge_ns
+print precharge_to_wordline_ns precharge_to_write_ns write_to_precharge_ns
 rusage all
 .endc
 .end

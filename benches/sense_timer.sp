@@ -15,8 +15,8 @@ xphi2_stage0 phi2_source 0 0 vdd_bench vdd_bench phi2_b sky130_fd_sc_hd__inv_1
 xphi2_stage1 phi2_b 0 0 vdd_bench vdd_bench phi2 sky130_fd_sc_hd__inv_2
 c_phi2_wire phi2 0 25f
 
-* a read, with we low
-xtimer phi2 0 sae iso wen vdd 0 sense_timer
+* a read, with we low, so that phi2_early, which only gates wen, is held low
+xtimer phi2 0 0 sae iso wen vdd 0 sense_timer
 
 * 16 columns with wordlines low, precharge off and d low
 xcol0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd wen 0 iso sae out0 outb0 vdd 0 column

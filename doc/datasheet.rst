@@ -34,7 +34,7 @@ Pins
 Operation
 ---------
 
-While CLK is low the bitlines are precharged to VDD and the input latches are transparent, so the address is decoded ahead of the access. The rising edge of CLK closes the latches and ends the precharge, and after a non-overlap gap PHI2 raises the addressed wordline. In a read, SAE fires the 16 sense amplifiers once the bitline split has grown past the offset budget, and the output latches take the new word. In a write, the write drivers drive the bitlines for the whole of PHI2 while the sense amplifiers stay isolated. The falling edge of CLK ends PHI2 and the wordline before the next precharge starts and the latches open again.
+While CLK is low the bitlines are precharged to VDD and the input latches are transparent, so the address is decoded ahead of the access. The rising edge of CLK closes the latches and ends the precharge, and after a non-overlap gap PHI2 raises the addressed wordline. In a read, SAE fires the 16 sense amplifiers once the bitline split has grown past the offset budget, and the output latches take the new word. In a write, the write drivers turn on from PHI2 ahead of its buffers, once the precharge is off and before the wordline rises, and drive the bitlines until just before the wordline falls, while the sense amplifiers stay isolated. The falling edge of CLK ends PHI2 and the wordline before the next precharge starts and the latches open again.
 
 .. code-block:: text
 

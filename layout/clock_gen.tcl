@@ -150,10 +150,10 @@ nor 1 1 1
 # phi2 buffer input stage, drain on the right
 set phi2b_x 6.95
 fet pfet_hvt 3.9 0.15 $phi2b_x [expr {$p_top - 1.95}]
-fet nfet 2 0.15 $phi2b_x [expr {$n_bottom + 1.0}]
-gateline $phi2b_x 2.75 5.2
+fet nfet 3 0.15 $phi2b_x [expr {$n_bottom + 1.5}]
+gateline $phi2b_x 3.75 5.2
 polycon [expr {$phi2b_x - 0.22}] 4.2
-strip [expr {$phi2b_x + 0.22}] 2.75 5.2
+strip [expr {$phi2b_x + 0.22}] 3.75 5.2
 strip [expr {$phi2b_x - 0.22}] 0.35 $n_bottom
 strip [expr {$phi2b_x - 0.22}] $p_top 9.5
 
@@ -286,17 +286,21 @@ m2bar $phi1_raw_track $chain1_in 17.0
 m2line $chain1_in 17.0 $link_y
 up $chain1_in $link_y metal2
 
-# phi2_raw up to the phi2 chain and across to the phi2 buffer input
-set phi2_raw [expr {$centre + 0.68}]
+# phi2_early up to the phi2 chain, across to the phi2 buffer input, and out
+# to the write enable of the sense timer at the right edge
+set phi2_early [expr {$centre + 0.68}]
 set chain2_in [expr {$centre + 0.28}]
 set phi2b_in [expr {$phi2b_x - 0.22}]
-set phi2_raw_track [expr {$phi2_raw - 0.13}]
-up $phi2_raw 5.85 metal3
-m2line $phi2_raw_track 5.85 17.0
-m2bar $phi2_raw_track $chain2_in 17.0
-m2line $chain2_in 17.0 $link_y
+set phi2_early_track [expr {$phi2_early - 0.13}]
+set phi2_early_y 18.635
+up $phi2_early 5.85 metal3
+m2line $phi2_early_track 5.85 17.0
+m2bar $phi2_early_track $chain2_in 17.0
+m2line $chain2_in 17.0 $phi2_early_y
 up $chain2_in $link_y metal2
-m3bar $phi2_raw $phi2b_in 5.85
+via23 $chain2_in $phi2_early_y
+rect metal3 [expr {$chain2_in - 0.19}] [expr {$phi2_early_y - 0.15}] $width [expr {$phi2_early_y + 0.15}]
+m3bar $phi2_early $phi2b_in 5.85
 via23 $phi2b_in 5.85
 m2line $phi2b_in 4.2 5.85
 up $phi2b_in 4.2 metal2
@@ -402,6 +406,7 @@ pin clk metal2 [expr {$clk_track - 0.1}] 0 [expr {$clk_track + 0.1}] 0.3
 pin latch metal2 [expr {$latch_out - 0.1}] 0 [expr {$latch_out + 0.1}] 0.3
 pin phi1 metal3 2.5 [expr {$phi1_y - 0.15}] 3.0 [expr {$phi1_y + 0.15}]
 pin phi2 metal3 [expr {$width - 0.3}] 19.13 $width 19.47
+pin phi2_early metal3 [expr {$width - 0.3}] [expr {$phi2_early_y - 0.15}] $width [expr {$phi2_early_y + 0.15}]
 pin pchb metal3 [expr {$width - 0.3}] 17.08 $width 17.42
 pin vdd metal1 0 9.33 0.3 9.67
 pin vss metal1 0 0.18 0.3 0.52

@@ -207,16 +207,16 @@ lirun $delay_gate 4.0 18.65
 strip [expr {$delay_gate + 0.22}] 16.6 16.92
 strip [expr {$delay_gate + 0.22}] 19.97 20.3
 
-# wen nand: phi2 on the first three pfets and the first two nfets, we on the rest
+# wen nand: phi2_early on the first three pfets and the first two nfets, we on the rest
 set nand2_x [expr {$width - 3.575}]
 set strap_y 18.635
-row pfet 0.83 0.15 [expr {$nand2_x - 0.44}] 19.38 6
+row pfet 0.5 0.15 [expr {$nand2_x - 0.44}] 19.545 6
 row nfet 1.25 0.15 $nand2_x 17.685 4
 for {set i 0} {$i < 4} {incr i} {
-    gateline [expr {$nand2_x + 0.44 * $i}] 18.31 18.96
+    gateline [expr {$nand2_x + 0.44 * $i}] 18.31 19.3
 }
 foreach i {-1 4} {
-    gateline [expr {$nand2_x + 0.44 * $i}] $strap_y 18.96
+    gateline [expr {$nand2_x + 0.44 * $i}] $strap_y 19.3
 }
 rect poly [expr {$nand2_x - 0.515}] 18.56 [expr {$nand2_x + 0.515}] 18.71
 rect poly [expr {$nand2_x + 0.805}] 18.56 [expr {$nand2_x + 1.835}] 18.71
@@ -225,7 +225,7 @@ set we_nand [expr {$nand2_x + 1.54}]
 gatevia $phi2_nand $strap_y 0.59
 gatevia $we_nand $strap_y 0.59
 set x [expr {$nand2_x + 0.22}]
-strip $x 18.31 19.0
+strip $x 18.31 19.4
 up $x 17.5 metal2
 foreach offset {-0.22 0.66 1.54} {
     listrip [expr {$nand2_x + $offset}] 16.7 17.06
@@ -243,15 +243,17 @@ set x [expr {$iso_x + 3.74}]
 rect metal2 [expr {$x - 0.1}] 13.1 [expr {$x + 0.1}] 17.6
 rect metal2 [expr {$nand2_x + 0.12}] 17.4 [expr {$x + 0.1}] 17.6
 
-# left tracks and the phi2 and we lines
+# left tracks and the phi2, phi2_early and we lines
 rect metal2 [expr {$we_x - 0.1}] 0 [expr {$we_x + 0.1}] 20.0
 rect metal2 [expr {$web_x - 0.1}] 5.16 [expr {$web_x + 0.1}] 17.9
 rect metal2 [expr {$delayed_x - 0.1}] 6.28 [expr {$delayed_x + 0.1}] 17.9
-foreach {x y} [list $phi2_x 5.72 4.0 18.65 $phi2_nand $strap_y] {
+foreach {x y} [list $phi2_x 5.72 4.0 18.65] {
     rect metal2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] 19.3
     via2 $x 19.3
 }
-rect metal3 0 19.13 [expr {$phi2_nand + 0.19}] 19.47
+rect metal3 0 19.13 4.19 19.47
+via2 $phi2_nand $strap_y
+rect metal3 0 [expr {$strap_y - 0.15}] [expr {$phi2_nand + 0.19}] [expr {$strap_y + 0.15}]
 rect metal2 [expr {$we_nand - 0.1}] $strap_y [expr {$we_nand + 0.1}] 20.0
 foreach x [list $we_x $we_nand] {
     via2 $x 20.0
@@ -283,6 +285,7 @@ up $x 20.3 metal2
 
 # ports
 pin phi2 metal3 0 19.13 0.3 19.47
+pin phi2_early metal3 0 [expr {$strap_y - 0.15}] 0.3 [expr {$strap_y + 0.15}]
 pin we metal2 [expr {$we_x - 0.1}] 0 [expr {$we_x + 0.1}] 0.3
 pin sae metal3 [expr {$width - 0.3}] 0.68 $width 1.02
 pin iso metal3 [expr {$width - 0.3}] 8.68 $width 9.02

@@ -80,8 +80,8 @@ foreach leaf {clock_gen sense_timer out_latch} {
 }
 lappend lines ".include column.spice" ".include row_decoder.spice"
 lappend lines "" ".subckt sram16x16 clk we $address $data [range q $bits] vdd vss"
-lappend lines "xclock clk phi1 phi2 pchb latch vdd vss clock_gen"
-lappend lines "xtimer phi2 we_latched sae iso wen vdd vss sense_timer"
+lappend lines "xclock clk phi1 phi2 phi2_early pchb latch vdd vss clock_gen"
+lappend lines "xtimer phi2 phi2_early we_latched sae iso wen vdd vss sense_timer"
 lappend lines "" "* input latches, transparent while latch is high"
 foreach pin [concat we $address $data] {
     lappend lines "xlatch_$pin $pin latch vss vss vdd vdd ${pin}_latched sky130_fd_sc_hd__dlxtp_1"

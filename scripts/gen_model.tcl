@@ -40,7 +40,7 @@ lappend lines ""
 lappend lines "* clock at the pin"
 lappend lines "vclk clk_source 0 pulse(0 {vdd} {period-edge/2} {edge} {edge} {period/2-edge} {period})"
 lappend lines "rclk clk_source clk 50"
-lappend lines "xclock clk phi1 phi2 pchb latch vdd 0 clock_gen"
+lappend lines "xclock clk phi1 phi2 phi2_early pchb latch vdd 0 clock_gen"
 lappend lines ""
 lappend lines "* accesses: write 0, read, write 1, read, with inputs moving at the falling edges"
 lappend lines "vwe we_source 0 pwl(0 {vdd} {1.5*period} {vdd} {1.5*period+edge} 0 {2.5*period} 0 {2.5*period+edge} {vdd} {3.5*period} {vdd} {3.5*period+edge} 0)"
@@ -63,7 +63,7 @@ for {set w 0} {$w < 16} {incr w} {
 }
 lappend lines ""
 lappend lines "* sense timer"
-lappend lines "xtimer phi2 we sae iso wen vdd 0 sense_timer"
+lappend lines "xtimer phi2 phi2_early we sae iso wen vdd 0 sense_timer"
 foreach wire {phi2 latch} {
     lappend lines "c_${wire}_wire $wire 0 25f"
 }

@@ -61,17 +61,17 @@ C {lab_pin.sym} 620 0 0 0 {name=l36 lab=vdd}
 T {stacked pull-up, 3x for rise} 660 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 160 0 0 {name=M4pb W=3 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 130 0 0 {name=l37 lab=n_4}
-C {lab_pin.sym} 620 190 0 0 {name=l38 lab=phi2_raw}
+C {lab_pin.sym} 620 190 0 0 {name=l38 lab=phi2_early}
 C {lab_pin.sym} 580 160 0 1 {name=l39 lab=phi1_delayed}
 C {lab_pin.sym} 620 160 0 0 {name=l40 lab=vdd}
 T {stacked pull-up, 3x for rise} 660 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 320 0 0 {name=M4na W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 290 0 0 {name=l41 lab=phi2_raw}
+C {lab_pin.sym} 620 290 0 0 {name=l41 lab=phi2_early}
 C {lab_pin.sym} 620 350 0 0 {name=l42 lab=vss}
 C {lab_pin.sym} 580 320 0 1 {name=l43 lab=clkb}
 C {lab_pin.sym} 620 320 0 0 {name=l44 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 600 480 0 0 {name=M4nb W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 450 0 0 {name=l45 lab=phi2_raw}
+C {lab_pin.sym} 620 450 0 0 {name=l45 lab=phi2_early}
 C {lab_pin.sym} 620 510 0 0 {name=l46 lab=vss}
 C {lab_pin.sym} 580 480 0 1 {name=l47 lab=phi1_delayed}
 C {lab_pin.sym} 620 480 0 0 {name=l48 lab=vss}
@@ -104,13 +104,13 @@ T {phi2 delay} 1140 -80 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 0 0 0 {name=M6ap W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=l81 lab=vdd}
 C {lab_pin.sym} 1220 30 0 0 {name=l82 lab=phi2_delay1}
-C {lab_pin.sym} 1180 0 0 1 {name=l83 lab=phi2_raw}
+C {lab_pin.sym} 1180 0 0 1 {name=l83 lab=phi2_early}
 C {lab_pin.sym} 1220 0 0 0 {name=l84 lab=vdd}
 T {slow edges of this chain hold precharge off until wen has fallen after a write} 1260 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 160 0 0 {name=M6an W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 130 0 0 {name=l85 lab=phi2_delay1}
 C {lab_pin.sym} 1220 190 0 0 {name=l86 lab=vss}
-C {lab_pin.sym} 1180 160 0 1 {name=l87 lab=phi2_raw}
+C {lab_pin.sym} 1180 160 0 1 {name=l87 lab=phi2_early}
 C {lab_pin.sym} 1220 160 0 0 {name=l88 lab=vss}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 320 0 0 {name=M6bp W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 1220 290 0 0 {name=l89 lab=vdd}
@@ -207,15 +207,15 @@ T {phi2 buffers} 2040 -80 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 2100 0 0 0 {name=M13p W=3.9 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 2120 -30 0 0 {name=l153 lab=vdd}
 C {lab_pin.sym} 2120 30 0 0 {name=l154 lab=phi2b}
-C {lab_pin.sym} 2080 0 0 1 {name=l155 lab=phi2_raw}
+C {lab_pin.sym} 2080 0 0 1 {name=l155 lab=phi2_early}
 C {lab_pin.sym} 2120 0 0 0 {name=l156 lab=vdd}
 T {first stage of the phi2 buffer, hvt at 1.5x because it is off while clk is high} 2160 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 160 0 0 {name=M13n W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 160 0 0 {name=M13n W=3 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 130 0 0 {name=l157 lab=phi2b}
 C {lab_pin.sym} 2120 190 0 0 {name=l158 lab=vss}
-C {lab_pin.sym} 2080 160 0 1 {name=l159 lab=phi2_raw}
+C {lab_pin.sym} 2080 160 0 1 {name=l159 lab=phi2_early}
 C {lab_pin.sym} 2120 160 0 0 {name=l160 lab=vss}
-T {sized for the hvt driver, 2 for the drawn phi2b wiring} 2160 140 0 0 0.2 0.2 {}
+T {sized for the hvt driver, 3 to win back the write enable load on phi2_early} 2160 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 2100 320 0 0 {name=M14p W=12 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 2120 290 0 0 {name=l161 lab=vdd}
 C {lab_pin.sym} 2120 350 0 0 {name=l162 lab=phi2}
@@ -230,6 +230,7 @@ C {lab_pin.sym} 2120 480 0 0 {name=l168 lab=vss}
 C {ipin.sym} -300 -300 0 0 {name=p1 lab=clk}
 C {opin.sym} -300 -280 0 0 {name=p2 lab=phi1}
 C {opin.sym} -300 -260 0 0 {name=p3 lab=phi2}
+C {opin.sym} -300 -250 0 0 {name=p8 lab=phi2_early}
 C {opin.sym} -300 -240 0 0 {name=p4 lab=pchb}
 C {opin.sym} -300 -220 0 0 {name=p5 lab=latch}
 C {iopin.sym} -300 -200 0 0 {name=p6 lab=vdd}

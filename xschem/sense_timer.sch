@@ -77,13 +77,14 @@ C {lab_pin.sym} 580 800 0 1 {name=l95 lab=web}
 C {lab_pin.sym} 620 800 0 0 {name=l96 lab=vss}
 T {delayed phi2 on top for a fast rise, 4 um for the hvt load} 660 780 0 0 0.2 0.2 {}
 T {write enable nand} 840 -80 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=M11pa W=2.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {on phi2 ahead of its buffers, so that the write drivers are on before the wordline rises and a flipping cell drains its high bitline only briefly} 840 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=M11pa W=1.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 0 {name=l97 lab=vdd}
 C {lab_pin.sym} 920 30 0 0 {name=l98 lab=wen_n}
-C {lab_pin.sym} 880 0 0 1 {name=l99 lab=phi2}
+C {lab_pin.sym} 880 0 0 1 {name=l99 lab=phi2_early}
 C {lab_pin.sym} 920 0 0 0 {name=l100 lab=vdd}
-T {drives wen inverter and iso nand, wide so that wen falls before precharge turns on after a write} 960 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 160 0 0 {name=M11pb W=2.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {drives wen inverter and iso nand, narrow for a light phi2_early, which falls well ahead of precharge} 960 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 160 0 0 {name=M11pb W=1.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 130 0 0 {name=l101 lab=vdd}
 C {lab_pin.sym} 920 190 0 0 {name=l102 lab=wen_n}
 C {lab_pin.sym} 880 160 0 1 {name=l103 lab=we}
@@ -92,7 +93,7 @@ T {drives wen inverter and iso nand, same width as M11pa} 960 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 320 0 0 {name=M11na W=2.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 290 0 0 {name=l105 lab=wen_n}
 C {lab_pin.sym} 920 350 0 0 {name=l106 lab=n_11}
-C {lab_pin.sym} 880 320 0 1 {name=l107 lab=phi2}
+C {lab_pin.sym} 880 320 0 1 {name=l107 lab=phi2_early}
 C {lab_pin.sym} 920 320 0 0 {name=l108 lab=vss}
 T {sized for the hvt load} 960 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 480 0 0 {name=M11nb W=2.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -149,6 +150,7 @@ C {lab_pin.sym} 1820 190 0 0 {name=l142 lab=vss}
 C {lab_pin.sym} 1780 160 0 1 {name=l143 lab=wen_n}
 C {lab_pin.sym} 1820 160 0 0 {name=l144 lab=vss}
 C {ipin.sym} -300 -300 0 0 {name=p1 lab=phi2}
+C {ipin.sym} -300 -290 0 0 {name=p8 lab=phi2_early}
 C {ipin.sym} -300 -280 0 0 {name=p2 lab=we}
 C {opin.sym} -300 -260 0 0 {name=p3 lab=sae}
 C {opin.sym} -300 -240 0 0 {name=p4 lab=iso}

@@ -5,8 +5,9 @@ wolken-bank is a 16-word by 16-bit synchronous single-port SRAM macro on SKY130 
 ```
 CLK ── clock_gen ──┬── PHI1, PCHB ───────────────── precharge in 16 columns
                    ├── LATCH ────────────────────── 21 input latches (A, WE, D)
-                   └── PHI2 ──┬── row_decoder ──── WL[15:0] ──────┐
-                              └── sense_timer ──── SAE, ISO, WEN ─┴── column x16 ── out_latch x16 ── Q[15:0]
+                   ├── PHI2 ──┬── row_decoder ──── WL[15:0] ──────┐
+                   │          └── sense_timer ──── SAE, ISO, WEN ─┴── column x16 ── out_latch x16 ── Q[15:0]
+                   └── PHI2_EARLY ─────┘
 ```
 
 | Pin | Direction | Function |
@@ -83,8 +84,8 @@ Every block above the bitcell is drawn by a short Magic script under `layout/`, 
 |---|---|---|---|
 | `column` | 7.2 x 56.6 | 16 side by side | WL[15:0], PCHB, WEN, ISO, SAE across both side edges; D, OUT, OUTB at the bottom |
 | `wl_driver` | 9.95 x 2.2 | left of each bitcell row, mirrored in pairs like the cells | WL on metal3 at the row's wordline height, at the right edge |
-| `clock_gen` | 10.0 x 21.4 | left strip, beside the sense timer | PCHB on metal3 at the column's height, PHI2 at 19.3 um, at the right edge |
-| `sense_timer` | 9.2 x 20.7 | left strip, beside the column periphery | SAE, ISO and WEN on metal3 at the column's heights, at the right edge |
+| `clock_gen` | 10.0 x 21.4 | left strip, beside the sense timer | PCHB on metal3 at the column's height, PHI2 at 19.3 um and PHI2_EARLY at 18.635 um, at the right edge |
+| `sense_timer` | 9.2 x 20.7 | left strip, beside the column periphery | PHI2 and PHI2_EARLY from the clock generator at its left edge; SAE, ISO and WEN on metal3 at the column's heights, at the right edge |
 | `predecoder` | 11.41 x 6.29 | bottom-left corner, two of them | four predecoded lines to the wordline drivers |
 | `out_latch` | 7.2 x 5.63 | under each column | OUT and OUTB from the column's bottom edge, Q at its own bottom edge |
 
