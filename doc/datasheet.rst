@@ -81,9 +81,49 @@ The standby row of the specification is measured with CLK stopped low, which is 
 Clock
 -----
 
-The macro is rated for a cycle time of at least 4.5 ns (222 MHz), with CLK high for at least 1.25 ns and low for at least 2.25 ns. The ratings add 20%, rounded up, to the shortest times with which the pattern bench still wrote and read the checkerboard and its inverse without error at ss and sf, to cover mismatch, the resistance that the extraction leaves out and the step of the sweep. The low time sets the cycle, because the bitlines must be precharged and the next address decoded while CLK is low. A clock of 4.5 ns at 50% duty meets the low time exactly, so a clock with duty error needs a longer period.
+The macro is rated for a cycle time of at least 4.5 ns (222 MHz), with CLK high for at least 1.25 ns and low for at least 2.25 ns. The low time sets the cycle, because the bitlines must be precharged and the next address decoded while CLK is low. A clock of 4.5 ns at 50% duty meets the low time exactly, so a clock with duty error needs a longer period.
 
-``make cycle-sweep`` runs the pattern at 50% duty over a range of periods, and ``make clock-sweep`` holds the period at 5 ns and moves the high time, with the other phase at 3.25 ns or more (both outside CI). A period passes when the pattern's data errors, wordline errors and both overlaps are all zero.
+The ratings were set by adding 20%, rounded up, to the shortest times with which the pattern bench still wrote and read the checkerboard and its inverse without error at ss and sf on the schematic periphery (the sweep table below), to cover mismatch, the resistance that the extraction leaves out and the step of the sweep. On the drawn blocks that margin holds for the high time but not for the low time. At ss, with a 4.5 ns period and A, WE and D changing at the pins 0.5 ns before and 0.3 ns after each rising edge, a CLK low time of 2.0 ns fails, so the 2.25 ns rating has less than 20% margin there. The points below were each run once on the circuits of commit 143a3c3, without mismatch (``signoff sim trials/cycle.toml pattern --corner C --at period_ns=4.5 --at high_ns=H``, outside CI). A point passes when the pattern's data errors, wordline errors and both overlaps are all zero.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - CLK high (ns)
+     - CLK low (ns)
+     - Result
+   * - ss
+     - 2.25
+     - 2.25
+     - pass
+   * - ss
+     - 2.4
+     - 2.1
+     - pass
+   * - ss
+     - 2.5
+     - 2.0
+     - 256 wrong bits, 60 wrong wordlines, two wordlines up together for 29.0 ns
+   * - ss
+     - 1.25
+     - 3.25
+     - pass
+   * - ss
+     - 1.04
+     - 3.46
+     - pass
+   * - sf
+     - 2.25
+     - 2.25
+     - pass
+   * - sf
+     - 2.7
+     - 1.8
+     - pass
+
+The high time less 20% (1.04 ns) passes at ss, and the low time less 20% (1.8 ns) passes at sf, but at ss a low time 11% under the rating fails.
+
+``make cycle-sweep`` runs the pattern at 50% duty over a range of periods, and ``make clock-sweep`` holds the period at 5 ns and moves the high time, with the other phase at 3.25 ns or more (both outside CI). The table below is the schematic periphery's, from the sweeps made before the periphery was drawn.
 
 .. list-table::
    :header-rows: 1
@@ -125,7 +165,7 @@ The macro is rated for a cycle time of at least 4.5 ns (222 MHz), with CLK high 
      - 256 wrong bits, 60 wrong wordlines
      - 256 wrong bits, 60 wrong wordlines
 
-With too short a low time, Q keeps the word of the read before. With too short a high time, about half the bits of most reads are wrong, which fits writes that end before the cells have flipped, because the write drivers are on only while PHI2 is high. The sense enable never overlapped a write. These runs were made on the circuits of commit b56a4ed with the pattern deck of commit 7005628 before its relative tolerance of 2e-3 was set, one thread a run, and took about 290 CPU-minutes for their 42 runs on a machine shared with other simulations. The 4.5 ns period was run on its own at ss and sf and passed. That deck ran at the default truncation-error tolerance, which on the drawn periphery was found to cross a sense latch's decision in one step and read wrong words at ss (design failure note Pattern errors at ss on the drawn periphery), so a wrong read at the shortest passing times may be the simulator's rather than the circuit's and the ratings err long; the sweeps have not been run on the drawn periphery or at the pattern's present step control, while the pattern at 200 MHz, a 5 ns cycle, passed at every corner on the drawn periphery at the present step control (runs outside CI; CI judges it at tt).
+With too short a low time, Q keeps the word of the read before. With too short a high time, about half the bits of most reads are wrong, which fits writes that end before the cells have flipped, because the write drivers are on only while PHI2 is high. The sense enable never overlapped a write. These runs were made on the circuits of commit b56a4ed with the pattern deck of commit 7005628 before its relative tolerance of 2e-3 was set, one thread a run, and took about 290 CPU-minutes for their 42 runs on a machine shared with other simulations. The 4.5 ns period was run on its own at ss and sf and passed. That deck ran at the default truncation-error tolerance, which on the drawn periphery was found to cross a sense latch's decision in one step and read wrong words at ss (design failure note Pattern errors at ss on the drawn periphery), so a wrong read at the shortest passing times of that table may be the simulator's rather than the circuit's, and the high-time rating errs long; the low-time rating does not, as the runs on the drawn blocks above show. The sweeps have not been run on the drawn periphery or at the pattern's present step control, while the pattern at 200 MHz, a 5 ns cycle, passed at every corner on the drawn periphery at the present step control (runs outside CI; CI judges it at tt).
 
 Figures
 -------
@@ -243,7 +283,7 @@ The error budget adds the random terms at six sigma in root sum of squares, 6 x 
 Power
 -----
 
-At 100 MHz and tt the macro draws 0.657 mW writing words that flip every bit (row ``write_power``, in the CI run named in the table of figures), and drew 0.743 mW reading words 0 and 1 in turn after the checkerboard, so that every Q bit flips on every read, with D held (``make read-power``, outside CI, on the circuits of commit b56a4ed, with the schematic periphery; not repeated on the drawn blocks, on which the write power rose by 2.9%). The read figure includes the 64 inverter loads on Q. When D follows the data of each word read, the input latches add their switching, and a copy of the read-power deck made that way gave 0.826 mW.
+At 100 MHz and tt the macro draws 0.661 mW while zeros are written to every word in address order and then ones and zeros again, averaged over the 32 writes of ones and then zeros, each of which flips all 16 bits of its word, with A, WE and D changing 0.3 ns after each rising edge (row ``write_power``, in the CI run named in the table of figures). Writing 0000 and FFFF in turn to one word draws more, because D and its 16 latches then switch in every write: 0.743 mW at tt, above the specification's 0.7 mW (a copy of the power deck with that workload, run once outside CI on the circuits of commit 143a3c3). The macro drew 0.743 mW reading words 0 and 1 in turn after the checkerboard, so that every Q bit flips on every read, with D held (``make read-power``, outside CI, on the circuits of commit b56a4ed, with the schematic periphery; not repeated on the drawn blocks, on which the write power rose by 2.9%). The read figure includes the 64 inverter loads on Q. When D follows the data of each word read, the input latches add their switching, and a copy of the read-power deck made that way gave 0.826 mW.
 
 Standby
 -------

@@ -211,3 +211,26 @@ Rows E1 to E4 concern the runs of CI, which had to come to 90 CPU-minutes held t
      - medium
      - Bypass was compared side by side on every row that it reaches, at every corner where the row is judged. It moved the standby settling figures and the model's access error by more than 2%, so ``.option bypass=1`` stands in the pattern, power and read decks alone, whose counts it left exact and whose figures it moved by at most 0.9%, and the model bench drops it from its copy of the read. On the drawn periphery it was taken out of those decks too, because in the pattern at ss it doubled the wrong reads that the pattern's coarse step then made (design failure note Pattern errors at ss on the drawn periphery).
      - side-by-side pairs in the README under Run time
+
+Findings on the drawn periphery
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The power bench skipped words 8 to 15 and the latches' junctions and wiring, and a flipping cell drained its bitline before WEN rose.
+     - medium
+     - Every word written, latches extracted, WEN from PHI2_EARLY.
+     - ``write_power``, ``precharge_before_write``
+   * - F2
+     - The datasheet claimed 20% margin on the CLK low time, but 2.0 ns fails at ss on the drawn blocks, and named no write-power workload.
+     - medium
+     - Low-time margin withdrawn, workload named.
+     - datasheet, Clock and Power

@@ -36,7 +36,7 @@ In the whole-macro benches (read, pattern, power, standby and the model's transi
 | Bitline split at sense enable (mV) | at least 120 | extracted column and periphery | 690 | 755 | 965 | 709 | 685 |
 | Read SNM, mean minus three sigma, 30 samples (mV) | at least 80 | schematic | 245 | 273 | 173 | 146 | 342 |
 | Write trip, mean minus three sigma, 30 samples (mV) | at least 250 | schematic | 723 | 544 | 911 | 714 | 734 |
-| Write power at 100 MHz (mW) | at most 0.7 | extracted column and periphery | 0.657 | | | | |
+| Write power at 100 MHz, zeros and then ones written to every word in address order, 32 flipping writes (mW) | at most 0.7 | extracted column and periphery | 0.657 | | | | |
 | Standby current, clock stopped low, 1.9 to 2.0 us after the last access (uA, stretch) | at most 2 at ff | extracted column and periphery | | | 0.133 | | |
 | Model against transistors, read access error (%) | at most 15 | model, extracted column and periphery | 0.75 | 0.24 | 0.32 | 0.29 | 0.50 |
 | March C- controller around the model, wrong verdicts | 0 | controller, Icarus | 0 | | | | |
