@@ -1,7 +1,7 @@
 Corners, crossings and the weakest cell
 =======================================
 
-The sign-off corners are tt (1.80 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 105 C), sf (1.62 V, 105 C) and fs (1.98 V, -40 C). The runs below go beyond them and are made outside CI, by ``make weakest-cell`` and ``make crossings``. Every whole-macro figure here is simulated with the extractions of the drawn column in all 16 columns and of the drawn wordline drivers, predecoders, clock generator, sense timer and output latches, capacitance only, and every bitcell and sense-amplifier figure on the schematic, as the rows ask. Both were run on 2026-12-26, one thread a run. The crossings ran on the circuits first committed as the drawn periphery in commit 791dbe0, whose read deck still had device bypass; the weakest-cell run was repeated on commit df5a4d4, which holds the same circuits and reads without bypass.
+The sign-off corners are tt (1.80 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 105 C), sf (1.62 V, 105 C) and fs (1.98 V, -40 C). The runs below go beyond them and are made outside CI, by ``make weakest-cell`` and ``make crossings``. Every whole-macro figure here is simulated with the extractions of the drawn column in all 16 columns and of the drawn wordline drivers, predecoders, clock generator, sense timer and output latches, capacitance only, and every bitcell and sense-amplifier figure on the schematic, as the rows ask. Both were run on 2026-12-26, one thread a run. The crossings ran on the circuits first committed as the drawn periphery in commit 791dbe0, whose read deck still had device bypass; the weakest-cell run was repeated on commit df5a4d4, which holds the same circuits and reads without bypass. Neither was repeated after the write drivers were moved to PHI2_EARLY in commit 143a3c3, nor with the input latches extracted.
 
 Weakest cell
 ------------

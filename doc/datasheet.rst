@@ -76,7 +76,7 @@ The input latches close when LATCH falls, one NMOS after the clock buffers, and 
 
 These figures come from ``make hold-sweep`` on the circuits of commit 1946c40, run before they were committed. A failing hold raises the wordline of the next address in the cycle before it, so every read of that bench fails (32 wrong bits and 4 wrong wordlines).
 
-The standby row of the specification is measured with CLK stopped low, which is the state this macro is meant to be left in: the bitlines are precharged and no wordline is up. CLK may also be stopped high after an access. The wordline and sense enable of the last access then stay up, and the macro draws 0.207 uA at ff and 105 C against 0.133 uA with CLK low (bench ``standby_high``, row ``standby_clock_high``, in the CI run of 2026-12-26 on commit 82ceaa3). Q holds its word with CLK at either level.
+The standby row of the specification is measured with CLK stopped low, which is the state this macro is meant to be left in: the bitlines are precharged and no wordline is up. CLK may also be stopped high after an access. The wordline and sense enable of the last access then stay up, and the macro draws 0.207 uA at ff and 105 C against 0.133 uA with CLK low (bench ``standby_high``, row ``standby_clock_high``, in the CI run of 2026-12-27 on commit 14c166d). Q holds its word with CLK at either level.
 
 Clock
 -----
@@ -170,18 +170,18 @@ With too short a low time, Q keeps the word of the read before. With too short a
 Figures
 -------
 
-Every row of ``signoff/sram.toml`` and ``signoff/column.toml`` is listed below with its figure at each corner and where the figure comes from. The corners are tt (1.80 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 105 C), sf (1.62 V, 105 C) and fs (1.98 V, -40 C). "Transistors, extracted column" means a whole-macro run in which all 16 columns are the extraction of the drawn column, capacitance only, and the rest of the macro is the schematic with estimated wire loads. A row at one corner is one that the specification gives there, and the controller's rows are judged once, because the logic runs at zero delay and its flow times its own slow and fast corners.
+Every row of ``signoff/sram.toml`` and ``signoff/column.toml`` is listed below with its figure at each corner and where the figure comes from. The corners are tt (1.80 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 105 C), sf (1.62 V, 105 C) and fs (1.98 V, -40 C). "Transistors, extracted blocks" means a whole-macro run in which the column, wordline drivers, predecoders, clock generator, sense timer and output latches are the extractions of the drawn blocks and the 21 input latches the extraction of the kit's layout, capacitance only, while the wires that no drawn block carries keep estimated loads. A row at one corner is one that the specification gives there, and the controller's rows are judged once, because the logic runs at zero delay and its flow times its own slow and fast corners.
 
 .. include:: figures.rst
 
-The limits are those of the specification, except the project's own rows ``precharge_before_wordline``, ``write_to_precharge``, ``wordline_overlap``, ``drive_overlap``, ``read_errors``, ``read_wordline``, ``decoder_wordline``, ``wordline_delay``, ``split_over_offset_budget``, ``model_access``, ``model_access_slow``, ``model_split``, ``cell_leakage``, ``standby_settled``, ``standby_clock_high`` and ``standby_clock_high_settled``. The standby row and the 200 MHz pattern are stretch rows.
+The limits are those of the specification, except the project's own rows ``precharge_before_wordline``, ``precharge_before_write``, ``write_to_precharge``, ``wordline_overlap``, ``drive_overlap``, ``read_errors``, ``read_wordline``, ``decoder_wordline``, ``wordline_delay``, ``split_over_offset_budget``, ``model_access``, ``model_access_slow``, ``model_split``, ``cell_leakage``, ``standby_settled``, ``standby_clock_high`` and ``standby_clock_high_settled``. The standby row and the 200 MHz pattern are stretch rows.
 
 Read access
 -----------
 
 .. image:: datasheet_read.png
 
-The plot shows the read of word 10 after word 5 at tt on the extracted column (``make datasheet-plots`` on the sources of commit 715f524). Access is timed from CLK at half swing to the last crossing of Q through half swing, with four inverter loads on each Q. The timing budget gave 3.4 ns at the slowest corner, and the read bench gives 2.028 ns at ss and 1.666 ns at sf against the 4.0 ns limit (the CI run of 2026-12-26 on commit 7005628).
+The plot shows the read of word 10 after word 5 at tt on the extracted column (``make datasheet-plots`` on the sources of commit 715f524). Access is timed from CLK at half swing to the last crossing of Q through half swing, with four inverter loads on each Q. The timing budget gave 3.4 ns at the slowest corner, and the read bench gives 2.213 ns at ss and 1.795 ns at sf against the 4.0 ns limit (the CI run of 2026-12-27 on commit 14c166d).
 
 The read bench caps its time step at 100 ps and sets ngspice's truncation-error tolerance to 1, which puts its access and split within 0.4% and 1.5% of a run with a 10 ps cap at tt, and within 0.2% and 1.2% at ss. Until commit 08f2a6d the bench used the 100 ps cap with the default tolerance, which gave the access 2 to 4% long and the split 13% high, and showed Q ringing to 1.96 V after its rising edge. Since commit 7005628 the read also skips devices whose terminals have not moved (ngspice's bypass), which moved its access by at most 0.1% and its split by at most 0.6%. The comparisons are in the README under Run time.
 
@@ -199,7 +199,7 @@ The real-number model ``model/sram16x16.sv`` has the macro's pins and computes a
 
 A read whose split does not exceed the offset budget returns an unknown word, and a split beyond half the supply resolves with no delay. The budget is the error budget's: six sigma of the sense amplifier's offset and 30 mV of kickback, leakage and precharge imbalance. The parameters of one corner are read from a text file named by the plusarg ``+sram_parameters``. The ``model`` bench makes them at each corner from one block run, in which the clock generator drives its real load, the wordline driver drives 16 cells and the drawn column, and the sense timer drives 16 sense amplifiers and output latches with four inverter loads on each Q, and from the offset deck, run with mismatch off and on 20 mismatch samples of fixed seeds (101 to 120) that the sense-offset row does not use. The output delay ``t_out`` is the block run's SAE-to-Q delay less the regeneration for its split against the offset of the run with mismatch off, because the block run's latch has that offset, so the model's read is the circuit's nominal read plus the extra regeneration that the budget costs. The wiring of the 15 columns that the block run does not hold is summed from the drawn column's extraction. The bench then runs the model's read in Icarus and the same read on the transistors.
 
-The table gives the model bench's figures at each corner in the CI run of 2026-12-26 on commit 82ceaa3. The error is that of the model's access against the transistors' access, and the transistors' figures are those of the model bench's copy of the read, which runs, as the read bench now does, without device bypass.
+The table gives the model bench's figures at each corner in the CI run of 2026-12-27 on commit 14c166d. The error is that of the model's access against the transistors' access, and the transistors' figures are those of the model bench's copy of the read, which runs, as the read bench now does, without device bypass.
 
 .. list-table::
    :header-rows: 1
@@ -217,68 +217,68 @@ The table gives the model bench's figures at each corner in the CI run of 2026-1
      - 2.092
      - 6.490
      - 71.03
-     - 1.428
-     - 1.417
-     - 0.75
-     - 708
-     - 690
+     - 1.441
+     - 1.435
+     - 0.42
+     - 713
+     - 693
    * - ss
      - 1.600
      - 6.387
      - 69.92
-     - 2.181
-     - 2.176
-     - 0.24
-     - 813
+     - 2.216
+     - 2.213
+     - 0.13
+     - 828
      - 754
    * - ff
      - 2.520
      - 6.672
      - 72.55
-     - 1.140
-     - 1.136
-     - 0.32
-     - 993
-     - 965
+     - 1.146
+     - 1.144
+     - 0.20
+     - 992
+     - 972
    * - sf
      - 2.010
      - 6.401
      - 70.42
-     - 1.784
-     - 1.779
-     - 0.29
-     - 726
-     - 708
+     - 1.805
+     - 1.795
+     - 0.56
+     - 728
+     - 710
    * - fs
      - 2.139
      - 6.865
      - 73.33
-     - 1.131
-     - 1.125
-     - 0.50
-     - 695
-     - 685
+     - 1.142
+     - 1.136
+     - 0.49
+     - 699
+     - 686
 
-The access error is at most 0.78% against the 15% of ``model_read_access``, and the model's access is the longer at every corner, by the budget's extra regeneration. The offset sigma of the 20 samples is 6.39 to 6.88 mV, above the 5.45 to 5.89 mV of the 30 samples of the sense-offset row, so the budget of 70 to 74 mV leaves the transistors' split 344 to 569 mV above it. The model's split, which is the drawn column's split at SAE in the block run, is 3 to 12% above that of the whole-macro read, most at ss. Where the difference arises was not traced further. The split sets only the latch's resolution, a few tens of picoseconds of the access, which is why the access error stays small.
+The access error is at most 0.56% against the 15% of ``model_read_access``, and the model's access is the longer at every corner, by the budget's extra regeneration. The offset sigma of the 20 samples is 6.39 to 6.87 mV, above the 5.42 to 5.86 mV of the 30 samples of the sense-offset row, so the budget of 70 to 74 mV leaves the transistors' split 613 to 899 mV above it. The model's split, which is the drawn column's split at SAE in the block run, is 2 to 10% above that of the whole-macro read, most at ss. Where the difference arises was not traced further. The split sets only the latch's resolution, a few tens of picoseconds of the access, which is why the access error stays small.
 
 Sense offset
 ------------
 
 .. image:: datasheet_offset.png
 
-The offset sigma of 30 fixed-seed mismatch samples is 5.42 mV (ss) to 5.86 mV (fs) at the five corners (the CI run of 2026-12-26 on commit 82ceaa3), against the 15 mV limit and the 10 mV design target of the error budget. The target allows for a sigma from 30 samples being up to 1.21 times low at 90% confidence, and the greatest figure times 1.21 is 7.09 mV, under 10 mV. The histogram is from ``make datasheet-plots`` on the sources of commit 715f524, whose sense amplifier schematic is unchanged since, and its sigmas are within 0.02 mV of these. The bisection has taken 10 steps of a 10 ps transient since commit 7005628, against 14 steps of 2 ps before, which moved the sigmas by at most 0.013 mV.
+The offset sigma of 30 fixed-seed mismatch samples is 5.42 mV (ss) to 5.86 mV (fs) at the five corners (the CI run of 2026-12-27 on commit 14c166d), against the 15 mV limit and the 10 mV design target of the error budget. The target allows for a sigma from 30 samples being up to 1.21 times low at 90% confidence, and the greatest figure times 1.21 is 7.09 mV, under 10 mV. The histogram is from ``make datasheet-plots`` on the sources of commit 715f524, whose sense amplifier schematic is unchanged since, and its sigmas are within 0.02 mV of these. The bisection has taken 10 steps of a 10 ps transient since commit 7005628, against 14 steps of 2 ps before, which moved the sigmas by at most 0.013 mV.
 
 Read stability and write margin
 -------------------------------
 
 .. image:: datasheet_butterfly.png
 
-The butterfly curve is that of the nominal cell at tt, whose read noise margin is 326 mV (``make datasheet-plots`` on the sources of commit 715f524). Under mismatch the rows take the mean less three sigma of 30 samples, whose least figure is 146 mV at sf against 80 mV. The write trip, mean less three sigma, is at least 544 mV (ss) against 250 mV (the CI run of 2026-12-26 on commit 82ceaa3).
+The butterfly curve is that of the nominal cell at tt, whose read noise margin is 326 mV (``make datasheet-plots`` on the sources of commit 715f524). Under mismatch the rows take the mean less three sigma of 30 samples, whose least figure is 146 mV at sf against 80 mV. The write trip, mean less three sigma, is at least 543 mV (ss) against 250 mV (the CI run of 2026-12-27 on commit 14c166d).
 
 Weakest cell
 ------------
 
-The error budget adds the random terms at six sigma in root sum of squares, 6 x sqrt(10^2 + 14^2) = 103 mV for a 10 mV offset sigma and a cell-current sigma of 7% of a 200 mV split, and adds 30 mV of systematic terms linearly, so a nominal split of 133 mV closes it. A read of 30 mismatch samples at sf on the drawn periphery and column, every device of the macro with its own draw (``make weakest-cell``, outside CI, run on 2026-12-26 on commit df5a4d4, recorded in the design notes under Corners, crossings and the weakest cell), gave a least split of 552 mV against 708 mV without mismatch, no read error, and a worst access of 1.808 ns. The split varied by 8.7% (62 mV) from one read to the next, more than the budget's 7%, and 2.9% of it is common to all columns of a sample. Six sigma of the measured 62 mV with the 60 mV six-sigma offset term in root sum of squares, and the 30 mV of systematic terms, ask 6 x sqrt(10^2 + 62^2) + 30 = 407 mV of the nominal 708 mV at sf (the CI run of 2026-12-26 on commit 82ceaa3). The same sum at ss, where the spread was not sampled, with 8.7% of its 754 mV split, asks 434 mV. The run before the periphery was drawn, on earlier circuits and with the read bench's old step, gave a least split of 347 mV against 513 mV and a spread of 10.9%; the split is larger now because the drawn sense timer fires SAE later against the wordline.
+The error budget adds the random terms at six sigma in root sum of squares, 6 x sqrt(10^2 + 14^2) = 103 mV for a 10 mV offset sigma and a cell-current sigma of 7% of a 200 mV split, and adds 30 mV of systematic terms linearly, so a nominal split of 133 mV closes it. A read of 30 mismatch samples at sf on the drawn periphery and column, every device of the macro with its own draw (``make weakest-cell``, outside CI, run on 2026-12-26 on commit df5a4d4, recorded in the design notes under Corners, crossings and the weakest cell), gave a least split of 552 mV against 708 mV without mismatch, no read error, and a worst access of 1.808 ns. It was not repeated after the write drivers were moved to PHI2_EARLY, which left the read path's split within 0.3% at sf. The split varied by 8.7% (62 mV) from one read to the next, more than the budget's 7%, and 2.9% of it is common to all columns of a sample. Six sigma of the measured 62 mV with the 60 mV six-sigma offset term in root sum of squares, and the 30 mV of systematic terms, ask 6 x sqrt(10^2 + 62^2) + 30 = 407 mV of the nominal 710 mV at sf (the CI run of 2026-12-27 on commit 14c166d). The same sum at ss, where the spread was not sampled, with 8.7% of its 754 mV split, asks 434 mV. The run before the periphery was drawn, on earlier circuits and with the read bench's old step, gave a least split of 347 mV against 513 mV and a spread of 10.9%; the split is larger now because the drawn sense timer fires SAE later against the wordline.
 
 Power
 -----
@@ -288,7 +288,7 @@ At 100 MHz and tt the macro draws 0.661 mW while zeros are written to every word
 Standby
 -------
 
-With the clock stopped low the macro draws 0.133 uA at ff, 1.98 V and 105 C, averaged 1.9 to 2.0 us after the last access, and 1.8% more averaged 0.9 to 1.0 us after it, against the 5% of the project's row ``standby_settled`` (the CI run of 2026-12-26 on commit 82ceaa3). With the clock stopped high after a read it draws 0.207 uA, settled within 1.1%, against the project's row ``standby_clock_high`` at the same 2 uA. Both are higher than on the schematic periphery (0.109 and 0.181 uA in the CI run on commit 7005628), because the clock generator and the sense timer, recentred on their drawn wiring, have wider devices (design failure note Late sense enable on the drawn periphery). Before the repairs of this release a clock held high drew 8.92 uA, because the selected wordline, SAE and the precharge's release leave PMOS at minimum length off with the full supply across them. Those devices are now ``pfet_01v8_hvt`` (design failure note Standby current with the clock stopped high). The stretch row of 2 uA is met. The bench averaged 40 to 60 ns after the last access until then, which gave 0.201 uA while the current was still falling. The first two attempts, the cell's pull-up length and longer output pull-ups in the sense amplifier, left 5.55 uA. The third put the PMOS of the clock generator and the sense timer that are off in standby on ``pfet_01v8_hvt`` at 1.5 times their width and brought the macro to 0.20 uA, at a cost of 0.034 ns of read access at ss and 0.024 mW at tt. The fifth, which is the design, widened the stages that drive those devices and took the access cost back to 0.018 ns. Of what was left on the schematic periphery, 132 nA was in the 16 columns and 33 nA of that in the 256 cells. The attempts and the share of each block are given in the design notes under Standby leakage.
+With the clock stopped low the macro draws 0.133 uA at ff, 1.98 V and 105 C, averaged 1.9 to 2.0 us after the last access, and 1.4% more averaged 0.9 to 1.0 us after it, against the 5% of the project's row ``standby_settled`` (the CI run of 2026-12-27 on commit 14c166d). With the clock stopped high after a read it draws 0.207 uA, settled within 0.3%, against the project's row ``standby_clock_high`` at the same 2 uA. Both are higher than on the schematic periphery (0.109 and 0.181 uA in the CI run on commit 7005628), because the clock generator and the sense timer, recentred on their drawn wiring, have wider devices (design failure note Late sense enable on the drawn periphery). Before the repairs of this release a clock held high drew 8.92 uA, because the selected wordline, SAE and the precharge's release leave PMOS at minimum length off with the full supply across them. Those devices are now ``pfet_01v8_hvt`` (design failure note Standby current with the clock stopped high). The stretch row of 2 uA is met. The bench averaged 40 to 60 ns after the last access until then, which gave 0.201 uA while the current was still falling. The first two attempts, the cell's pull-up length and longer output pull-ups in the sense amplifier, left 5.55 uA. The third put the PMOS of the clock generator and the sense timer that are off in standby on ``pfet_01v8_hvt`` at 1.5 times their width and brought the macro to 0.20 uA, at a cost of 0.034 ns of read access at ss and 0.024 mW at tt. The fifth, which is the design, widened the stages that drive those devices and took the access cost back to 0.018 ns. Of what was left on the schematic periphery, 132 nA was in the 16 columns and 33 nA of that in the 256 cells. The attempts and the share of each block are given in the design notes under Standby leakage.
 
 Planted faults
 --------------

@@ -23,58 +23,59 @@ Inputs are latched while CLK is low and must be stable from 0.5 ns before the ri
 
 ## Results
 
-The figures below come from the CI run of 2026-12-26 (`.ci/run` on a clean clone of commit 82ceaa3, with an empty HOME), which ran `signoff run` on the macro's configuration and on the six configurations of the drawn blocks. The CI run on commit df5a4d4, before the layout helpers were moved into the shared file with every block's geometry unchanged, gave the same values to the last digit. The datasheet (`doc/datasheet.rst`) gives every row at every corner from the same run. Corners are tt (1.80 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 105 C), sf (1.62 V, 105 C) and fs (1.98 V, -40 C).
+The figures below come from the CI run of 2026-12-27 (`.ci/run` on a clean clone of commit 14c166d, with an empty HOME), which ran `signoff run` on the macro's configuration and on the six configurations of the drawn blocks. The datasheet (`doc/datasheet.rst`) gives every row at every corner from the same run. Corners are tt (1.80 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 105 C), sf (1.62 V, 105 C) and fs (1.98 V, -40 C).
 
-In the whole-macro benches (read, pattern, power, standby and the model's transistor read) all 16 columns and every periphery block are the extractions of the drawn blocks, with capacitance only: the column, the wordline drivers, the predecoders, the clock generator, the sense timer and the output latches. The input latches and the bench's drivers and loads are the kit's cells on their schematics, and the wires that no drawn block carries yet (PHI2, LATCH, the predecoded lines and the latched inputs) keep estimated loads. Each run's netlist says so ("column, extracted by Magic" and the same for each block), although the sign-off table of `signoff/sram.toml` labels these rows "schematic", because the kit's cells are. The bitcell and sense-amplifier rows are judged on the schematic, as the specification asks. The decoder bench holds the clock generator, the sense timer, the address latches and the row decoder, all drawn blocks extracted, with the access devices and the extracted wordline wiring of 16 columns on every wordline. The column's configuration reads with the extracted column and the kit's cells extracted, and the periphery on its schematics. Each drawn block's own row is judged in its own configuration, on its extraction and, for the wordline driver, clock generator and sense timer, with 16 extracted columns on its lines.
+In the whole-macro benches (read, pattern, power, standby and the model's transistor read) all 16 columns and every periphery block are the extractions of the drawn blocks, with capacitance only: the column, the wordline drivers, the predecoders, the clock generator, the sense timer and the output latches. The 21 input latches are Magic's extraction of the kit's own layout of `sky130_fd_sc_hd__dlxtp_1`, the bench's drivers and loads are the kit's cells on their schematics, and the wires that no drawn block carries yet (PHI2, LATCH, the predecoded lines and the latched inputs) keep estimated loads. Each run's netlist says so ("column, extracted by Magic" and the same for each block), although the sign-off table of `signoff/sram.toml` labels these rows "schematic", because the kit's cells are. The bitcell and sense-amplifier rows are judged on the schematic, as the specification asks. The decoder bench holds the clock generator, the sense timer, the address latches and the row decoder, all drawn blocks extracted, with the access devices and the extracted wordline wiring of 16 columns on every wordline. The column's configuration reads with the extracted column and the kit's cells extracted, and the periphery on its schematics. Each drawn block's own row is judged in its own configuration, on its extraction and, for the wordline driver, clock generator and sense timer, with 16 extracted columns on its lines.
 
 | Row | Limit | Netlist | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|---|
-| Read access, CLK to the last Q crossing | at most 4.0 ns | extracted column and periphery | 1.417 | 2.176 | 1.136 | 1.779 | 1.125 |
+| Read access, CLK to the last Q crossing | at most 4.0 ns | extracted column and periphery | 1.435 | 2.213 | 1.144 | 1.795 | 1.136 |
 | Checkerboard and inverse, errors | 0 | extracted column and periphery | 0 | 0 | 0 | 0 | 0 |
 | Checkerboard and inverse at 200 MHz, errors (stretch) | 0 | extracted column and periphery | 0 | | | | |
 | Sense offset sigma, 30 samples (mV) | at most 15 | schematic | 5.67 | 5.42 | 5.76 | 5.53 | 5.86 |
-| Bitline split at sense enable (mV) | at least 120 | extracted column and periphery | 690 | 755 | 965 | 709 | 685 |
+| Bitline split at sense enable (mV) | at least 120 | extracted column and periphery | 693 | 754 | 972 | 710 | 686 |
 | Read SNM, mean minus three sigma, 30 samples (mV) | at least 80 | schematic | 245 | 273 | 173 | 146 | 342 |
-| Write trip, mean minus three sigma, 30 samples (mV) | at least 250 | schematic | 723 | 544 | 911 | 714 | 734 |
-| Write power at 100 MHz, zeros and then ones written to every word in address order, 32 flipping writes (mW) | at most 0.7 | extracted column and periphery | 0.657 | | | | |
+| Write trip, mean minus three sigma, 30 samples (mV) | at least 250 | schematic | 723 | 543 | 911 | 714 | 734 |
+| Write power at 100 MHz, zeros and then ones written to every word in address order, 32 flipping writes (mW) | at most 0.7 | extracted column and periphery | 0.661 | | | | |
 | Standby current, clock stopped low, 1.9 to 2.0 us after the last access (uA, stretch) | at most 2 at ff | extracted column and periphery | | | 0.133 | | |
-| Model against transistors, read access error (%) | at most 15 | model, extracted column and periphery | 0.75 | 0.24 | 0.32 | 0.29 | 0.50 |
+| Model against transistors, read access error (%) | at most 15 | model, extracted column and periphery | 0.42 | 0.13 | 0.20 | 0.56 | 0.49 |
 | March C- controller around the model, wrong verdicts | 0 | controller, Icarus | 0 | | | | |
 | Controller reset test, unknown outputs | 0 | controller, Icarus | 0 | | | | |
 | Controller setup slack, slow corner, 5% derate (ns) | at least 0 | routed controller | 2.595 | | | | |
 | Controller hold slack, fast corner, 5% derate (ns) | at least 0 | routed controller | 0.125 | | | | |
 | Controller routing violations | 0 | routed controller | 0 | | | | |
-| Column split, column configuration (mV) | at least 120 | extracted column, schematic periphery | 383 | 354 | 573 | 390 | 386 |
+| Column split, column configuration (mV) | at least 120 | extracted column, schematic periphery | 387 | 354 | 576 | 392 | 391 |
 | Read errors (own row) | 0 | extracted column and periphery | 0 | 0 | 0 | 0 | 0 |
 | Read accesses with a wrong wordline (own row) | 0 | extracted column and periphery | 0 | 0 | 0 | 0 | 0 |
 | Decoder bench accesses with a wrong wordline (own row) | 0 | extracted periphery, array load | 0 | 0 | 0 | 0 | 0 |
-| PHI2 to the highest wordline, decoder bench (ns, own row) | at most 0.4 | extracted periphery, array load | 0.217 | 0.341 | 0.165 | 0.279 | 0.166 |
-| Precharge off to first wordline, read bench (ns, own row) | at least 0.1 | extracted column and periphery | 0.273 | 0.453 | 0.186 | 0.349 | 0.212 |
-| WEN at 0.45 V after a write to PCHB at VDD - 0.6 V, read bench (ns, own row) | at least 0.05 | extracted column and periphery | 0.422 | 0.624 | 0.332 | 0.618 | 0.264 |
+| PHI2 to the highest wordline, decoder bench (ns, own row) | at most 0.4 | extracted periphery, array load | 0.215 | 0.338 | 0.165 | 0.278 | 0.165 |
+| Precharge off to first wordline, read bench (ns, own row) | at least 0.1 | extracted column and periphery | 0.287 | 0.487 | 0.192 | 0.367 | 0.222 |
+| PCHB at VDD - 0.6 V to WEN at 0.45 V in a write, read bench (ns, own row) | at least 0.05 | extracted column and periphery | 0.164 | 0.284 | 0.090 | 0.208 | 0.128 |
+| WEN at 0.45 V after a write to PCHB at VDD - 0.6 V, read bench (ns, own row) | at least 0.05 | extracted column and periphery | 0.542 | 0.766 | 0.475 | 0.753 | 0.369 |
 | Time with two wordlines high (ns, own row) | 0 | extracted column and periphery | 0 | 0 | 0 | 0 | 0 |
 | Time with WEN and SAE both high (ns, own row) | 0 | extracted column and periphery | 0 | 0 | 0 | 0 | 0 |
-| Split against the offset budget (mV, own row) | at least 150 | extracted column and periphery | 690 | 755 | 965 | 709 | 685 |
-| Model read access (ns, own row) | at most 4.0 | model | 1.428 | 2.181 | 1.140 | 1.784 | 1.131 |
-| Model split at sense enable (mV, own row) | at least 150 | model | 708 | 813 | 993 | 726 | 695 |
+| Split against the offset budget (mV, own row) | at least 150 | extracted column and periphery | 693 | 754 | 972 | 710 | 686 |
+| Model read access (ns, own row) | at most 4.0 | model | 1.441 | 2.216 | 1.146 | 1.805 | 1.142 |
+| Model split at sense enable (mV, own row) | at least 150 | model | 713 | 828 | 992 | 728 | 699 |
 | Leakage of one cell (nA, own row) | at most 3.9 at ff | schematic | | | 0.129 | | |
-| Standby 0.9 to 1.0 us against 1.9 to 2.0 us after the last access (%, own row) | at most 5 at ff | extracted column and periphery | | | 1.8 | | |
+| Standby 0.9 to 1.0 us against 1.9 to 2.0 us after the last access (%, own row) | at most 5 at ff | extracted column and periphery | | | 1.4 | | |
 | Standby current, clock stopped high after a read (uA, own row) | at most 2 at ff | extracted column and periphery | | | 0.207 | | |
-| Standby with the clock stopped high, 0.9 to 1.0 us against 1.9 to 2.0 us (%, own row) | at most 5 at ff | extracted column and periphery | | | 1.1 | | |
+| Standby with the clock stopped high, 0.9 to 1.0 us against 1.9 to 2.0 us (%, own row) | at most 5 at ff | extracted column and periphery | | | 0.3 | | |
 | Wordline driver, PHI2 to its wordline (ns, `signoff/wl_driver.toml`) | at most 0.4 | extracted driver, 16 extracted columns | 0.213 | 0.333 | 0.161 | 0.274 | 0.163 |
 | Predecoder, latched address to predecoded line (ns, `signoff/predecoder.toml`) | at most 0.5 | extracted predecoder, estimated line load | 0.315 | 0.474 | 0.245 | 0.370 | 0.264 |
-| Clock generator, CLK to PHI2 (ns, `signoff/clock_gen.toml`) | at most 1.2 | extracted clock generator, 16 extracted columns | 0.551 | 0.816 | 0.460 | 0.673 | 0.449 |
-| Sense timer, PHI2 to SAE (ns, `signoff/sense_timer.toml`) | at most 1.1 | extracted sense timer, 16 extracted columns | 0.390 | 0.655 | 0.315 | 0.487 | 0.308 |
+| Clock generator, CLK to PHI2 (ns, `signoff/clock_gen.toml`) | at most 1.2 | extracted clock generator, 16 extracted columns | 0.558 | 0.838 | 0.461 | 0.682 | 0.454 |
+| Sense timer, PHI2 to SAE (ns, `signoff/sense_timer.toml`) | at most 1.1 | extracted sense timer, 16 extracted columns | 0.387 | 0.645 | 0.314 | 0.484 | 0.304 |
 | Output latch, OUT to Q (ns, `signoff/out_latch.toml`) | at most 0.8 | extracted output latch, pin load | 0.262 | 0.390 | 0.204 | 0.328 | 0.208 |
 
 The controller's rows are judged once: its bench and reset test run at zero delay, and its flow times its own slow (`ss_n40C_1v60`) and fast (`ff_n40C_1v95`) Liberty corners in one run. The controller synthesises to 186 cells of `sky130_fd_sc_hd`, with 40 flip-flops, and is placed and routed as 296 instances on a core of 4,723 um2 at 55% utilisation. Its reference is in the controller notes (`doc/self_test.rst`).
 
 The model resolves each read against an offset budget of the offset mean's magnitude plus six sigma plus 30 mV, from 20 fixed-seed mismatch samples of the offset deck at each corner, and prints it as `model.offset_budget_mv`: 71.0 mV at tt, 69.9 at ss, 72.6 at ff, 70.4 at sf and 73.3 at fs in the same run. The datasheet gives the samples' mean and sigma.
 
-Every row of the specification is met at every corner, the standby stretch row included, with the column and all five periphery blocks extracted. Each of the six drawn blocks' configurations ended SIGNOFF PASS with zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match (column 122 devices and 25 ports, wordline driver 8 and 6, predecoder 28 and 8, clock generator 38 and 7, sense timer 24 and 7, output latch 18 and 6) and its row at every corner. The five planted faults were caught: `narrow_wordline_pullup`, which narrows the drawn wordline driver's pull-up in its schematic and its layout script together, by `wordline_delay` (0.480 ns against 0.4 ns at ss, 0.220 to 0.384 ns at the other corners), `half_decoder` by `decoder_wordline` (both accesses with a wrong wordline at every corner), `long_sense_enable_driver`, which draws the sense timer's SAE driver ten times as long in schematic and layout, by `model_access_slow` (5.057 ns at ss), `down_elements_upwards` by `bist_bench`, and the layout fault `missing_bitline_contact` by LVS. The macro's configuration and the six blocks' configurations ended SIGNOFF PASS. The pending list names the assembled macro, which is not built yet, the passives crossing, which the sign-off's single extraction at nominal can't run (design notes, Crossings), and the two-core CPU time of CI, which the second CI run of this release missed (under Run time).
+Every row of the specification is met at every corner, the standby stretch row included, with the column and all five periphery blocks extracted. Each of the six drawn blocks' configurations ended SIGNOFF PASS with zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match (column 122 devices and 25 ports, wordline driver 8 and 6, predecoder 28 and 8, clock generator 38 and 8, sense timer 24 and 8, output latch 18 and 6) and its row at every corner. The five planted faults were caught: `narrow_wordline_pullup`, which narrows the drawn wordline driver's pull-up in its schematic and its layout script together, by `wordline_delay` (0.477 ns against 0.4 ns at ss, 0.220 to 0.383 ns at the other corners), `half_decoder` by `decoder_wordline` (both accesses with a wrong wordline at every corner), `long_sense_enable_driver`, which draws the sense timer's SAE driver ten times as long in schematic and layout, by `model_access_slow` (5.094 ns at ss), `down_elements_upwards` by `bist_bench`, and the layout fault `missing_bitline_contact` by LVS. The macro's configuration and the six blocks' configurations ended SIGNOFF PASS. The pending list names the assembled macro, which is not built yet, the passives crossing, which the sign-off's single extraction at nominal can't run (design notes, Crossings), and the two-core CPU time of CI, which this release's CI run missed (under Run time).
 
-This release draws the periphery. Against the CI run on commit 7005628, on the schematic periphery with estimated wires, the read access is 3.0% to 7.3% longer (1.354 to 1.417 ns at tt, 2.028 to 2.176 ns at ss), the write power 2.9% higher (0.639 to 0.657 mW), the clock-low standby 0.109 to 0.133 uA and the clock-high standby 0.181 to 0.207 uA at ff, because the drawn wiring is heavier than the estimates were and the clock generator and sense timer were recentred on it. The split at sense enable grew (484 to 690 mV at tt, 414 to 755 mV at ss), because the drawn sense timer fires SAE later against the wordline, and the release of the write drivers before precharge doubled (0.198 to 0.422 ns at tt). Every row holds with a wide margin. The design failure notes record what the drawn periphery met on the way: wells and shorts in the first layouts, the predecoder's extracted delay, the fault geometry, the extracted timing that moved SAE and PHI2, and the pattern's wrong reads at ss, which were the simulator's step and not the circuit (Pattern errors at ss on the drawn periphery). The datasheet's rated cycle of 4.5 ns with CLK high at least 1.25 ns and low at least 2.25 ns, the read power of 0.743 mW and the hold margins of 0.073 ns at ss and 0.135 ns at ff come from sweeps on the schematic periphery before this release (datasheet, Clock, Power and Pin rules) and have not been repeated on the drawn blocks.
+This release measures the write power on the specification's whole workload and lowers it. The power bench writes zeros to every word in address order, reads word 0, and averages over the 32 writes of ones and then zeros that follow, each flipping its whole word, where it wrote words 0 to 7 before, and every whole-macro run now simulates the input latches as the extraction of the kit's layout. On the circuits of the release before, that bench gave 0.686 mW at tt, within 2% of the limit. In a flipping write the wordline rose 45 ps before the write drivers at tt, and the cell drained the bitline that the write holds high until it flipped. The write drivers now start from PHI2_EARLY, the clock generator's PHI2 two stages ahead of its buffers, and lead the wordline by 0.13 to 0.16 ns, which brings the power to 0.661 mW (design failure note Write power with every word flipped). Against the CI run on commit 82ceaa3, read access is 0.7 to 1.7% longer (1.417 to 1.435 ns at tt, 2.176 to 2.213 ns at ss), because the write enable's gate and wiring load PHI2_EARLY, and the release of the write drivers before precharge grew (0.422 to 0.542 ns at tt, 0.264 to 0.369 ns at fs). The write drivers now turn on 0.090 ns after PCHB crosses VDD - 0.6 V at ff, at the least, which the project's row `precharge_before_write` holds to at least 0.05 ns. The datasheet's clock ratings were checked on these circuits at ss and sf (datasheet, Clock): the high-time rating keeps its 20% margin, the low-time rating of 2.25 ns has less than 20% at ss, where 2.0 ns fails. The read power of 0.743 mW and the hold margins of 0.073 ns at ss and 0.135 ns at ff come from sweeps on the schematic periphery (datasheet, Power and Pin rules) and have not been repeated on the drawn blocks.
 
-Runs outside CI are recorded in the design notes under Corners, crossings and the weakest cell, made on the drawn periphery with the circuits of this release: 30 mismatch samples of the read at sf, least split 552 mV and no read error, worst access 1.808 ns, and the crossings of the specification's ranges, where every block works and every row holds.
+Runs outside CI are recorded in the design notes under Corners, crossings and the weakest cell, made on the drawn periphery with the circuits of commit df5a4d4, before the write drivers were moved to PHI2_EARLY, and not repeated since: 30 mismatch samples of the read at sf, least split 552 mV and no read error, worst access 1.808 ns, and the crossings of the specification's ranges, where every block works and every row holds.
 
 ## Layout
 
@@ -129,36 +130,36 @@ Run the model's read against the transistors at one corner, or the controller's 
 
 ## Run time
 
-Both CI runs of this release were held to two cores of an 8-core machine (`taskset -c 0,1`), as on the smallest machine that CI may run on, with the CPU sampler below on a third core. The run on commit df5a4d4 took 71.9 minutes of wall time and 134.5 CPU-minutes (user and system time of all its processes, from `/usr/bin/time -v`), with one ngspice run of the pattern on a fourth core for its first 16 minutes. The run on commit 82ceaa3, whose benches, netlists and extracted geometry are the same and whose values are identical, took 84.8 minutes and 160.8 CPU-minutes, with a fresh-clone run of the README's main command on five other cores for its first 21 minutes. The whole-macro benches took 13 to 34% more CPU time in the second run (the pattern 17%), those that ran long after the other work had ended as well, while the short block benches took about the same, so the machine itself ran slower for most of the run. The first run is under the 100-minute and 160-CPU-minute bounds that the project keeps, the second is 0.8 CPU-minutes over the second bound, and that bound is on the pending list until a run with margin to spare is made. The 30-minute aim on 8 cores was not measured in this release. The macro's configuration ran its spec check in 68 minutes and its faults in 4 in the first run, while the six configurations of the drawn blocks ran one after another beside it and were done after 29 minutes. The CI run on commit 7005628, before the periphery was drawn, took 43.8 minutes and 83.5 CPU-minutes on the same two cores. Of the 51 CPU-minutes more in the first run, 30 are the pattern's, which runs at a tighter step control again (design failure note Pattern errors at ss on the drawn periphery), 8 the blocks' own configurations, and the rest the whole-macro runs, which now simulate every periphery block's extraction and run without device bypass. The pattern's six runs are the lever: device bypass at the present step control, which was not compared, or a cheaper step control that still resolves each sense latch's decision.
+The CI run of this release, on commit 14c166d, was held to two cores of an 8-core machine (`taskset -c 0,1`), as on the smallest machine that CI may run on, with the CPU sampler below on a third core and no other work on the machine. It took 88.5 minutes of wall time and 167.4 CPU-minutes (user and system time of all its processes, from `/usr/bin/time -v`). That is within the 100-minute bound that the project keeps and 7.4 CPU-minutes over its 160-CPU-minute bound, which stays on the pending list. The two CI runs of the release before, on commits df5a4d4 and 82ceaa3 with the same benches and identical values, took 71.9 minutes and 134.5 CPU-minutes, and 84.8 minutes and 160.8 CPU-minutes, because the machine itself ran slower in the second. Against the run on 82ceaa3, the power bench took 3.1 CPU-minutes more, because it now writes every word twice (49 cycles against 33), the model 2.5 more and the pattern 2.0 more, and the read 1.4 less. The macro's configuration ran its spec check in 84 minutes and its faults in 5, while the six configurations of the drawn blocks ran one after another beside it. The 30-minute aim on 8 cores was not measured in this release. The CI run on commit 7005628, before the periphery was drawn, took 43.8 minutes and 83.5 CPU-minutes on the same two cores. The pattern's six runs, 77 of the CPU-minutes, are the lever: device bypass at the present step control, which was not compared, or a cheaper step control that still resolves each sense latch's decision.
 
-The CPU time of every process under the clone was read from the process table four times a second during the run (`tclsh scripts/cpu_sample.tcl ROOT PID FILE`) and summed by bench and fault (`tclsh scripts/cpu_table.tcl FILE ROOT`). The sampler saw 132.1 of the 134.5 CPU-minutes of the first run and 158.5 of the 160.8 of the second. It misses processes that live less than a quarter second and the last quarter second of each. Every deck ends with `rusage all`, and the set-up (netlist loading, subcircuit and parameter expansion, parsing) and elapsed time a run in the table are ngspice's own. ngspice times both on the wall clock, not in CPU time: a run that shared one core with a busy loop reported 33.5 s of analysis against 18.6 s of user and system time. A whole-macro run sets up in 7 to 9 s when it has a core to itself, and the read bench's runs averaged 34.5 s while they shared the two cores with others. Groups under 0.05 CPU-minutes are left out.
+The CPU time of every process under the clone was read from the process table four times a second during the run (`tclsh scripts/cpu_sample.tcl ROOT PID FILE`) and summed by bench and fault (`tclsh scripts/cpu_table.tcl FILE ROOT`). The sampler saw 164.1 of the 167.4 CPU-minutes of this release's run, and 158.5 of 160.8 and 132.1 of 134.5 in the runs on 82ceaa3 and df5a4d4. It misses processes that live less than a quarter second and the last quarter second of each. Every deck ends with `rusage all`, and the set-up (netlist loading, subcircuit and parameter expansion, parsing) and elapsed time a run in the table are ngspice's own. ngspice times both on the wall clock, not in CPU time: a run that shared one core with a busy loop reported 33.5 s of analysis against 18.6 s of user and system time. A whole-macro run sets up in 7 to 9 s when it has a core to itself, and the read bench's runs averaged 38.0 s while they shared the two cores with others. Groups under 0.05 CPU-minutes are left out.
 
-| Configuration | Bench or check | Runs | CPU minutes, df5a4d4 | Set-up a run (s) | Elapsed a run (s) | CPU minutes, 82ceaa3 | CPU minutes, 7005628 |
+| Configuration | Bench or check | Runs | CPU minutes, 14c166d | Set-up a run (s) | Elapsed a run (s) | CPU minutes, 82ceaa3 | CPU minutes, df5a4d4 |
 |---|---|---|---|---|---|---|---|
-| sram | pattern, 5 corners at 100 MHz and tt at 200 MHz | 6 | 64.0 | 23.1 | 753 | 74.9 | 33.8 |
-| sram | read | 5 | 9.9 | 34.5 | 210 | 13.3 | 7.4 |
-| sram | decoder | 5 | 0.4 | 1.5 | 5.1 | 0.7 | 0.3 |
-| sram | sense_offset | 150 | 3.5 | 0.1 | 1.5 | 4.5 | 3.3 |
-| sram | snm | 150 | 1.4 | 0.3 | 0.7 | 1.7 | 1.1 |
-| sram | write_trip | 150 | 0.6 | 0.3 | 0.4 | 0.7 | 0.3 |
-| sram | power | 1 | 4.4 | 14.1 | 267 | 5.5 | 3.2 |
-| sram | standby | 1 | 3.0 | 12.1 | 179 | 3.4 | 2.6 |
-| sram | standby_high | 1 | 3.2 | 12.2 | 191 | 3.9 | 2.5 |
-| sram | cell_leakage | 1 | 0.0 | 0.2 | 0.2 | 0.0 | 0.0 |
-| sram | model, 5 corners of 23 ngspice runs (block run, offset with mismatch off and 20 samples, transistor read) and an Icarus read | 115 | 14.8 | 0.8 | 7.8 | 17.7 | 12.8 |
-| sram | bist_flow (bist and bist_reset under a second) | | 2.1 | | | 2.2 | 1.9 |
-| sram | fault `half_decoder` (decoder bench) | 5 | 0.5 | 1.6 | 6.0 | 0.8 | 0.3 |
-| sram | fault `narrow_wordline_pullup` (decoder bench) | 5 | 0.5 | 1.5 | 5.6 | 0.6 | 0.3 |
-| sram | fault `long_sense_enable_driver` (model at ss) | 23 | 3.4 | 0.9 | 8.8 | 3.9 | 2.4 |
-| column | read | 5 | 10.1 | 20.4 | 136 | 12.8 | 7.8 |
+| sram | pattern, 5 corners at 100 MHz and tt at 200 MHz | 6 | 76.9 | 30.4 | 918 | 74.9 | 64.0 |
+| sram | read | 5 | 11.9 | 38.0 | 245 | 13.3 | 9.9 |
+| sram | decoder | 5 | 0.6 | 1.6 | 7.0 | 0.7 | 0.4 |
+| sram | sense_offset | 150 | 4.6 | 0.1 | 2.0 | 4.5 | 3.5 |
+| sram | snm | 150 | 1.7 | 0.3 | 0.8 | 1.7 | 1.4 |
+| sram | write_trip | 150 | 0.4 | 0.2 | 0.3 | 0.7 | 0.6 |
+| sram | power, 49 cycles (33 before this release) | 1 | 8.6 | 15.4 | 515 | 5.5 | 4.4 |
+| sram | standby | 1 | 3.5 | 16.1 | 212 | 3.4 | 3.0 |
+| sram | standby_high | 1 | 3.8 | 15.4 | 229 | 3.9 | 3.2 |
+| sram | cell_leakage | 1 | 0.0 | 0.3 | 0.3 | 0.0 | 0.0 |
+| sram | model, 5 corners of 23 ngspice runs (block run, offset with mismatch off and 20 samples, transistor read) and an Icarus read | 115 | 20.2 | 1.1 | 10.7 | 17.7 | 14.8 |
+| sram | bist_flow (bist and bist_reset under a second) | | 2.5 | | | 2.2 | 2.1 |
+| sram | fault `half_decoder` (decoder bench) | 5 | 0.6 | 1.6 | 7.4 | 0.8 | 0.5 |
+| sram | fault `narrow_wordline_pullup` (decoder bench) | 5 | 0.6 | 1.6 | 7.1 | 0.6 | 0.5 |
+| sram | fault `long_sense_enable_driver` (model at ss) | 23 | 3.9 | 1.0 | 10.2 | 3.9 | 3.4 |
+| column | read | 5 | 12.0 | 29.5 | 165 | 12.8 | 10.1 |
 | column | drc, lvs, pex and the layout fault | | 0.1 | | | 0.2 | 0.1 |
-| wl_driver | wordline bench, 16 extracted columns; drc, lvs, pex of the driver and the column | 5 | 2.1 | 17.5 | 48 | 2.2 | |
-| predecoder | predecoder bench; drc, lvs, pex | 5 | 0.5 | 1.5 | 9.7 | 0.5 | |
-| clock_gen | clock bench, 16 extracted columns; drc, lvs, pex of the generator and the column | 5 | 3.3 | 21.1 | 76 | 3.8 | |
-| sense_timer | sense-enable bench, 16 extracted columns; drc, lvs, pex of the timer and the column | 5 | 2.4 | 18.2 | 54 | 2.8 | |
-| out_latch | output-latch bench; drc, lvs, pex | 5 | 0.1 | 0.6 | 1.0 | 0.1 | |
-| all | `signoff`, make, xschem, Magic outside the checks, Python and the test scripts | | 1.7 | | | 2.1 | 0.4 |
-| all | sampled | | 132.1 | | | 158.5 | 80.7 |
+| wl_driver | wordline bench, 16 extracted columns; drc, lvs, pex of the driver and the column | 5 | 2.7 | 22.5 | 61 | 2.2 | 2.1 |
+| predecoder | predecoder bench; drc, lvs, pex | 5 | 0.6 | 1.6 | 12.5 | 0.5 | 0.5 |
+| clock_gen | clock bench, 16 extracted columns; drc, lvs, pex of the generator and the column | 5 | 4.4 | 26.9 | 101 | 3.8 | 3.3 |
+| sense_timer | sense-enable bench, 16 extracted columns; drc, lvs, pex of the timer and the column | 5 | 3.0 | 22.8 | 62 | 2.8 | 2.4 |
+| out_latch | output-latch bench; drc, lvs, pex | 5 | 0.2 | 0.8 | 1.4 | 0.1 | 0.1 |
+| all | `signoff`, make, xschem, Magic outside the checks, Python and the test scripts | | 1.1 | | | 2.1 | 1.7 |
+| all | sampled | | 164.1 | | | 158.5 | 132.1 |
 
 The pattern's six runs are nearly half the CPU time, and the whole-macro reads of the read bench, the column and the model a sixth.
 
