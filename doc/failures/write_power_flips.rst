@@ -45,4 +45,4 @@ Each was run once at tt on the power deck, the first three as copies of the extr
 Fix
 ---
 
-``clock_gen`` brings out the PHI2 NOR's output as ``phi2_early``, two stages ahead of PHI2, and ``sense_timer`` takes it into WEN's NAND in place of PHI2, so the write drivers lead the wordline by 0.13 to 0.16 ns and the cell flips before it has drained its bitline. WEN now also falls before the wordline and PHI2. The NAND's pull-ups went from 2.5 to 1.5 um, since WEN's fall is no longer late, and the PHI2 buffer's first pull-down M13n from 2 to 3 um, to win back part of the load that the NAND and its wiring put on ``phi2_early``. The last attempt is the design. Against the same bench on the circuits before it, read access is 0.7 to 1.7% longer (1.435 ns at tt and 2.213 ns at ss against 1.419 and 2.177), the release of the write drivers before precharge grew (0.369 ns at fs against 0.265), and so did the gap from precharge to the wordline (0.192 ns at ff against 0.186). The write drivers now turn on while PCHB is still settling, 0.090 ns after it crosses VDD - 0.6 V at ff, so the project's row ``precharge_before_write`` holds that lead to at least 0.05 ns at every corner. These figures are from ``signoff sim`` runs of the read bench at the five corners before the CI run, and the CI run's figures are in the datasheet.
+``clock_gen`` brings out the PHI2 NOR's output as ``phi2_early``, two stages ahead of PHI2, and ``sense_timer`` takes it into WEN's NAND in place of PHI2, so the write drivers lead the wordline by 0.10 to 0.22 ns at 0.45 V (0.13 ns at tt, in the read bench of the CI run on commit 14c166d) and the cell flips before it has drained much of its bitline. WEN now also falls before the wordline does. The NAND's pull-ups went from 2.5 to 1.5 um, since WEN's fall is no longer late, and the PHI2 buffer's first pull-down M13n from 2 to 3 um, to win back part of the load that the NAND and its wiring put on ``phi2_early``. The last attempt is the design. Against the same bench on the circuits before it, read access is 0.7 to 1.7% longer (1.435 ns at tt and 2.213 ns at ss against 1.419 and 2.177), the release of the write drivers before precharge grew (0.369 ns at fs against 0.265), and so did the gap from precharge to the wordline (0.192 ns at ff against 0.186). The write drivers now turn on as little as 0.090 ns after PCHB has crossed VDD - 0.6 V (at ff), where the precharge devices are nearly off, so the project's row ``precharge_before_write`` holds that interval to at least 0.05 ns at every corner. These figures are from ``signoff sim`` runs of the read bench at the five corners before the CI run, and the CI run's figures are in the datasheet.

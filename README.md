@@ -73,7 +73,7 @@ The model resolves each read against an offset budget of the offset mean's magni
 
 Every row of the specification is met at every corner, the standby stretch row included, with the column and all five periphery blocks extracted. Each of the six drawn blocks' configurations ended SIGNOFF PASS with zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match (column 122 devices and 25 ports, wordline driver 8 and 6, predecoder 28 and 8, clock generator 38 and 8, sense timer 24 and 8, output latch 18 and 6) and its row at every corner. The five planted faults were caught: `narrow_wordline_pullup`, which narrows the drawn wordline driver's pull-up in its schematic and its layout script together, by `wordline_delay` (0.477 ns against 0.4 ns at ss, 0.220 to 0.383 ns at the other corners), `half_decoder` by `decoder_wordline` (both accesses with a wrong wordline at every corner), `long_sense_enable_driver`, which draws the sense timer's SAE driver ten times as long in schematic and layout, by `model_access_slow` (5.094 ns at ss), `down_elements_upwards` by `bist_bench`, and the layout fault `missing_bitline_contact` by LVS. The macro's configuration and the six blocks' configurations ended SIGNOFF PASS. The pending list names the assembled macro, which is not built yet, the passives crossing, which the sign-off's single extraction at nominal can't run (design notes, Crossings), and the two-core CPU time of CI, which this release's CI run missed (under Run time).
 
-This release measures the write power on the specification's whole workload and lowers it. The power bench writes zeros to every word in address order, reads word 0, and averages over the 32 writes of ones and then zeros that follow, each flipping its whole word, where it wrote words 0 to 7 before, and every whole-macro run now simulates the input latches as the extraction of the kit's layout. On the circuits of the release before, that bench gave 0.686 mW at tt, within 2% of the limit. In a flipping write the wordline rose 45 ps before the write drivers at tt, and the cell drained the bitline that the write holds high until it flipped. The write drivers now start from PHI2_EARLY, the clock generator's PHI2 two stages ahead of its buffers, and lead the wordline by 0.13 to 0.16 ns, which brings the power to 0.661 mW (design failure note Write power with every word flipped). Against the CI run on commit 82ceaa3, read access is 0.7 to 1.7% longer (1.417 to 1.435 ns at tt, 2.176 to 2.213 ns at ss), because the write enable's gate and wiring load PHI2_EARLY, and the release of the write drivers before precharge grew (0.422 to 0.542 ns at tt, 0.264 to 0.369 ns at fs). The write drivers now turn on 0.090 ns after PCHB crosses VDD - 0.6 V at ff, at the least, which the project's row `precharge_before_write` holds to at least 0.05 ns. The datasheet's clock ratings were checked on these circuits at ss and sf (datasheet, Clock): the high-time rating keeps its 20% margin, the low-time rating of 2.25 ns has less than 20% at ss, where 2.0 ns fails. The read power of 0.743 mW and the hold margins of 0.073 ns at ss and 0.135 ns at ff come from sweeps on the schematic periphery (datasheet, Power and Pin rules) and have not been repeated on the drawn blocks.
+This release measures the write power on the specification's whole workload and lowers it. The power bench writes zeros to every word in address order, reads word 0, and averages over the 32 writes of ones and then zeros that follow, each flipping its whole word, where it wrote words 0 to 7 before, and every whole-macro run now simulates the input latches as the extraction of the kit's layout. On the circuits of the release before, that bench gave 0.686 mW at tt, within 2% of the limit. In a flipping write the wordline rose 45 ps before the write drivers at tt, and the cell drained the bitline that the write holds high until it flipped. The write drivers now start from PHI2_EARLY, the clock generator's PHI2 two stages ahead of its buffers, and lead the wordline by 0.10 to 0.22 ns at 0.45 V (0.13 ns at tt, in the read bench of the CI run on commit 14c166d), which brings the power to 0.661 mW (design failure note Write power with every word flipped). Against the CI run on commit 82ceaa3, read access is 0.7 to 1.7% longer (1.417 to 1.435 ns at tt, 2.176 to 2.213 ns at ss), because the write enable's gate and wiring load PHI2_EARLY, and the release of the write drivers before precharge grew (0.422 to 0.542 ns at tt, 0.264 to 0.369 ns at fs). The write drivers now turn on 0.090 ns after PCHB crosses VDD - 0.6 V at ff, at the least, which the project's row `precharge_before_write` holds to at least 0.05 ns. The datasheet's clock ratings were checked on these circuits at ss and sf (datasheet, Clock): the high-time rating keeps its 20% margin, the low-time rating of 2.25 ns has less than 20% at ss, where 2.0 ns fails. The read power of 0.743 mW and the hold margins of 0.073 ns at ss and 0.135 ns at ff come from sweeps on the schematic periphery (datasheet, Power and Pin rules) and have not been repeated on the drawn blocks.
 
 Runs outside CI are recorded in the design notes under Corners, crossings and the weakest cell, made on the drawn periphery with the circuits of commit df5a4d4, before the write drivers were moved to PHI2_EARLY, and not repeated since: 30 mismatch samples of the read at sf, least split 552 mV and no read error, worst access 1.808 ns, and the crossings of the specification's ranges, where every block works and every row holds.
 
