@@ -5,7 +5,6 @@ average power alternately writing all zeros and all ones at 100 MHz
 .param period={period_ns*1n}
 .param first_rise={period}
 .param edge=200p
-.param setup=0.5n
 .param hold=0.3n
 .param driver_delay=0.13n
 
